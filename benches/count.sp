@@ -1,0 +1,243 @@
+* ==============================================================================
+* count.sp  Whole column counting 0 to 40 events
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+
+* Pixel a0 of tile k counts 10 k events in one exposure and is read as row k.
+* The gate opens 2 us before the first event so that P has settled on V_S.
+.param vrow={min(vdd,3.3)}
+.param vsnom=0.2
+.param vcmnom=0.55
+.param vrefpnom=0.25
+.param treset=0.1u
+.param topen=0.4u
+.param tfirst={topen+2u}
+.param tclose={tfirst+40u}
+.param tread={tclose+0.6u}
+.param trow=2u
+.param tclock=62.5n
+
+.options num_threads=1
+
+.include $ROOT/spice/filcount_column.spice
+.include $ROOT/benches/filcount_spad.spice
+.include $ROOT/benches/filcount_bias.spice
+.include $ROOT/benches/filcount_rowload.spice
+.include $ROOT/benches/filcount_sar_logic.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, bias lines and references
+* ------------------------------------------------------------------------------
+
+VDD vdd 0 {vdd}
+VPIX vdd_pixel 0 {vdd}
+VLV vdd_lv 0 {vdd_lv}
+XBIAS vbn vbc vg vq vs vdd 0 filcount_bias
+VVS vs_source 0 {vsnom}
+RVS vs_source vs 1k
+VCM vcm_source 0 {vcmnom}
+RCM vcm_source vcm 100
+VREFP vrefp_source 0 {vrefpnom}
+RREFP vrefp_source vrefp 10
+VREFN vrefn_source 0 0
+RREFN vrefn_source vrefn 10
+
+* ------------------------------------------------------------------------------
+* Five tiles on column a, neighbour column b
+* ------------------------------------------------------------------------------
+
+XT0 col col_b rs0 rs_off rst0 rst_off vrst0 vrst_off tg tgb vq vg vs
++ anode0 0 0 0 vdd_pixel 0 filcount_tile
+XT1 col col_b rs1 rs_off rst1 rst_off vrst1 vrst_off tg tgb vq vg vs
++ anode1 0 0 0 vdd_pixel 0 filcount_tile
+XT2 col col_b rs2 rs_off rst2 rst_off vrst2 vrst_off tg tgb vq vg vs
++ anode2 0 0 0 vdd_pixel 0 filcount_tile
+XT3 col col_b rs3 rs_off rst3 rst_off vrst3 vrst_off tg tgb vq vg vs
++ anode3 0 0 0 vdd_pixel 0 filcount_tile
+XT4 col col_b rs4 rs_off rst4 rst_off vrst4 vrst_off tg tgb vq vg vs
++ anode4 0 0 0 vdd_pixel 0 filcount_tile
+
+* other 230 rows
+XLOAD col 0 filcount_rowload rows=230
+
+* Column b's sink returns through VSINKB, so its current can be taken out
+* of the pixel supply when the column's power is measured.
+XLOADB col_b 0 filcount_rowload rows=230
+XSINKB col_b vbn vbc sinkb_ground filcount_colsource
+VSINKB sinkb_ground 0 0
+
+* ------------------------------------------------------------------------------
+* Column readout and SAR control
+* ------------------------------------------------------------------------------
+
+XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13
++ outp outn vdd_lv 0 filcount_column
+
+XLOGIC clk start reset_n outp
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13
++ enable done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vdd_lv 0 filcount_sar_logic
+
+* ------------------------------------------------------------------------------
+* SPADs, events 1 us apart at the same instants in every tile
+* ------------------------------------------------------------------------------
+
+XSPAD0 anode0 trigger0 0 filcount_spad
+XSPAD1 anode1 trigger1 0 filcount_spad
+XSPAD2 anode2 trigger2 0 filcount_spad
+XSPAD3 anode3 trigger3 0 filcount_spad
+XSPAD4 anode4 trigger4 0 filcount_spad
+VTRIG0 trigger0 0 0
+VTRIG1 trigger1 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u 10)
+VTRIG2 trigger2 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u 20)
+VTRIG3 trigger3 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u 30)
+VTRIG4 trigger4 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u 40)
+
+* ------------------------------------------------------------------------------
+* Row drivers, 1 kOhm and 1 ns edges
+* ------------------------------------------------------------------------------
+
+* time gate
+VTG tg_source 0 PWL(0 0 {topen} 0 {topen+1n} {vrow} {tclose} {vrow} {tclose+1n} 0)
+RTG tg_source tg 1k
+VTGB tgb_source 0 PWL(0 {vrow} {topen} {vrow} {topen+1n} 0 {tclose} 0 {tclose+1n} {vrow})
+RTGB tgb_source tgb 1k
+
+* rows never read, reset once with the others
+VRSOFF rs_off 0 0
+VRSTOFF rst_off_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n 1 1)
+RRSTOFF rst_off_source rst_off 1k
+VVRSTOFF vrst_off_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n 1 1)
+RVRSTOFF vrst_off_source vrst_off 1k
+
+* Each read row gets two resets: the reset-only pass at treset and the
+* reset sample of its own read, 420 ns into its row slot.
+VRS0 rs0_source 0 PULSE(0 {vrow} {tread+0*trow} 1n 1n 1.7u 1 1)
+RRS0 rs0_source rs0 1k
+VRST0 rst0_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+0*trow+420n-treset} 2)
+RRST0 rst0_source rst0 1k
+VVRST0 vrst0_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+0*trow+420n-treset} 2)
+RVRST0 vrst0_source vrst0 1k
+
+VRS1 rs1_source 0 PULSE(0 {vrow} {tread+1*trow} 1n 1n 1.7u 1 1)
+RRS1 rs1_source rs1 1k
+VRST1 rst1_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+1*trow+420n-treset} 2)
+RRST1 rst1_source rst1 1k
+VVRST1 vrst1_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+1*trow+420n-treset} 2)
+RVRST1 vrst1_source vrst1 1k
+
+VRS2 rs2_source 0 PULSE(0 {vrow} {tread+2*trow} 1n 1n 1.7u 1 1)
+RRS2 rs2_source rs2 1k
+VRST2 rst2_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+2*trow+420n-treset} 2)
+RRST2 rst2_source rst2 1k
+VVRST2 vrst2_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+2*trow+420n-treset} 2)
+RVRST2 vrst2_source vrst2 1k
+
+VRS3 rs3_source 0 PULSE(0 {vrow} {tread+3*trow} 1n 1n 1.7u 1 1)
+RRS3 rs3_source rs3 1k
+VRST3 rst3_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+3*trow+420n-treset} 2)
+RRST3 rst3_source rst3 1k
+VVRST3 vrst3_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+3*trow+420n-treset} 2)
+RVRST3 vrst3_source vrst3 1k
+
+VRS4 rs4_source 0 PULSE(0 {vrow} {tread+4*trow} 1n 1n 1.7u 1 1)
+RRS4 rs4_source rs4 1k
+VRST4 rst4_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+4*trow+420n-treset} 2)
+RRST4 rst4_source rst4 1k
+VVRST4 vrst4_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+4*trow+420n-treset} 2)
+RVRST4 vrst4_source vrst4 1k
+
+* ------------------------------------------------------------------------------
+* Sampling phases, conversion start and clock
+* ------------------------------------------------------------------------------
+
+* Both clamps hold from power-up and open 400 ns and 850 ns into each row.
+VPHS phs_source 0 PULSE({vrow} 0 {tread+400n} 1n 1n 1.599u {trow} 5)
+RPHS phs_source phs 1k
+VPHR phr_source 0 PULSE({vrow} 0 {tread+850n} 1n 1n 1.149u {trow} 5)
+RPHR phr_source phr 1k
+
+VRESETN reset_n_source 0 PWL(0 0 50n 0 51n {vdd_lv})
+RRESETN reset_n_source reset_n 1k
+VSTART start_source 0 PULSE(0 {vdd_lv} {tread+840n} 1n 1n 59n {trow} 5)
+RSTART start_source start 1k
+
+* The clock runs only for the twelve cycles of each conversion.
+VCLK0 clk_a 0 PULSE(0 {vdd_lv} {tread+0*trow+870n} 1n 1n {tclock/2-1n} {tclock} 12)
+VCLK1 clk_b clk_a PULSE(0 {vdd_lv} {tread+1*trow+870n} 1n 1n {tclock/2-1n} {tclock} 12)
+VCLK2 clk_c clk_b PULSE(0 {vdd_lv} {tread+2*trow+870n} 1n 1n {tclock/2-1n} {tclock} 12)
+VCLK3 clk_d clk_c PULSE(0 {vdd_lv} {tread+3*trow+870n} 1n 1n {tclock/2-1n} {tclock} 12)
+VCLK4 clk_source clk_d PULSE(0 {vdd_lv} {tread+4*trow+870n} 1n 1n {tclock/2-1n} {tclock} 12)
+RCLK clk_source clk 1k
+
+* ------------------------------------------------------------------------------
+* Measurement helpers
+* ------------------------------------------------------------------------------
+
+* Code word as a number, for the measures only.
+BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2})*4
++ + (v(c3)>{vdd_lv/2})*8 + (v(c4)>{vdd_lv/2})*16 + (v(c5)>{vdd_lv/2})*32
++ + (v(c6)>{vdd_lv/2})*64 + (v(c7)>{vdd_lv/2})*128 + (v(c8)>{vdd_lv/2})*256
++ + (v(c9)>{vdd_lv/2})*512
+
+.control
+save v(code) v(done) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(col)
++ v(tg) v(tgb) v(rst4) v(vrst4) v(vq) v(vg) v(vs) v(vdd) v(phs) v(phr) v(vcm)
++ v(anode4) v(xt4.xa0.c) v(xt4.xa0.x) v(xt4.xa0.p) v(xt4.xa0.m7s)
++ v(xcolumn.hold_p) v(xcolumn.hold_n)
++ v(vdd_lv) i(vpix) i(vsinkb) i(vlv) i(vrefp)
+tran 0.5n 53.2u 0 2n
+
+* codes, 1700 ns into each row
+meas tran code_events_0 find v(code) at=44.7u
+meas tran code_events_10 find v(code) at=46.7u
+meas tran code_events_20 find v(code) at=48.7u
+meas tran code_events_30 find v(code) at=50.7u
+meas tran code_events_40 find v(code) at=52.7u
+
+* row time, select edge to registered code, last row
+meas tran row_select trig v(rs4) val=1 rise=1 targ v(done) val=0.6 rise=5
+let row_time_us = row_select*1e6
+echo "row_time_us = $&row_time_us"
+
+* column power over the last row, pixels and both supplies of the readout
+meas tran pixel_current avg i(vpix) from=51u to=53u
+meas tran sinkb_current avg i(vsinkb) from=51u to=53u
+meas tran lv_current avg i(vlv) from=51u to=53u
+meas tran refp_current avg i(vrefp) from=51u to=53u
+let supply = v(vdd)[0]
+let supply_lv = v(vdd_lv)[0]
+let power_uw = (-(pixel_current + sinkb_current)*supply - lv_current*supply_lv - refp_current*0.25)*1e6
+echo "power_uw = $&power_uw"
+
+* largest hv gate-source voltage, gate against the lower channel terminal
+let low_m2 = (v(xt4.xa0.x) + v(xt4.xa0.p) - abs(v(xt4.xa0.x) - v(xt4.xa0.p)))/2
+let low_m4 = (v(vrst4) + v(xt4.xa0.c) - abs(v(vrst4) - v(xt4.xa0.c)))/2
+let low_m6 = (v(xt4.xa0.p) + v(vs) - abs(v(xt4.xa0.p) - v(vs)))/2
+let low_m8 = (v(xt4.xa0.m7s) + v(col) - abs(v(xt4.xa0.m7s) - v(col)))/2
+let low_clamp_p = (v(xcolumn.hold_p) + v(vcm) - abs(v(xcolumn.hold_p) - v(vcm)))/2
+let low_clamp_n = (v(xcolumn.hold_n) + v(vcm) - abs(v(xcolumn.hold_n) - v(vcm)))/2
+let vgs_m1 = vecmax(abs(v(vq)))
+let vgs_m2 = vecmax(abs(v(tg) - low_m2))
+let vgs_m3 = vecmax(abs(v(tgb) - v(xt4.xa0.x)))
+let vgs_m4 = vecmax(abs(v(rst4) - low_m4))
+let vgs_m5 = vecmax(abs(v(anode4) - v(xt4.xa0.x)))
+let vgs_m6 = vecmax(abs(v(vg) - low_m6))
+let vgs_m7 = vecmax(abs(v(xt4.xa0.c) - v(xt4.xa0.m7s)))
+let vgs_m8 = vecmax(abs(v(rs4) - low_m8))
+let vgs_clamp = vecmax(abs(v(phs) - low_clamp_p))
+let vgs_clamp_n = vecmax(abs(v(phr) - low_clamp_n))
+let hv_vgs_max_v = vecmax(vgs_m1)
+foreach value vgs_m2 vgs_m3 vgs_m4 vgs_m5 vgs_m6 vgs_m7 vgs_m8 vgs_clamp vgs_clamp_n
+  if $value > hv_vgs_max_v
+    let hv_vgs_max_v = $value
+  end
+end
+echo "hv_vgs_max_v = $&hv_vgs_max_v"
+.endc
+.end

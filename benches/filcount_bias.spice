@@ -1,0 +1,36 @@
+* ==============================================================================
+* filcount_bias.spice  Bench bias lines from reference currents
+* ==============================================================================
+* Ports: vbn vbc vg vq vs vdd vss. VS is an input, the bench drives V_S
+* through its own source impedance. Each line is an ideal reference current
+* into a diode-connected sg13_hv device that replicates the device it biases.
+* Parameters: ibn, ibc (column sink), ig (M6, per replica unit), iq (M1).
+
+.subckt filcount_bias vbn vbc vg vq vs vdd vss
+.param ibn=6u ibc=6u ig=5n iq=20u
+
+* column sink, VBN
+IBN vdd vbn {ibn}
+XDN vbn vbn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1 $ replica of the sink
+
+* column cascode, VBC
+* A quarter of the cascode's W/L leaves the sink about one overdrive of drain room.
+IBC vdd vbc {ibc}
+XDC vbc vbc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1 m=1 $ wide-swing cascode bias
+
+* discharge device, VG
+* The replica's source sits at V_S so that M6 tracks process and temperature.
+IG vdd vg {10*ig}
+XDG vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=10 $ ten units of M6
+
+* quench device, VQ
+IQ vdd vq {iq}
+XDQ vq vq vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1 $ replica of M1
+
+* line decoupling
+* VG carries no capacitor because 50 nA would take microseconds to charge it.
+CBN vbn vss 1p
+CBC vbc vss 1p
+CQ vq vss 1p
+
+.ends filcount_bias

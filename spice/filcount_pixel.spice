@@ -1,0 +1,28 @@
+* ==============================================================================
+* filcount_pixel.spice  CTA counting pixel with time gate and readout
+* ==============================================================================
+* Ports: anode col rs rst vrst tg tgb vq vg vs vdd vss
+* Internal nodes: c (counter), x (follower source), p (gated charge node).
+
+.subckt filcount_pixel anode col rs rst vrst tg tgb vq vg vs vdd vss
+
+* quench and recharge
+XM1 anode vq vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1 $ about 20 uA at VQ, short anode dwell
+
+* charge transfer amplifier
+XM5 c anode x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ small overlap, DIBL below 0.03 event
+XM2 x tg p vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ minimum channel charge, gate on row rail
+XM3 vdd tgb x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ holds X high, gate on row rail
+XM6 p vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ 0.6 um2 weak inversion at 5 nA
+XCWX x vss cparasitic c=0.15f $ wiring of X
+XCWP p vss cparasitic c=0.15f $ wiring of P
+
+* counter capacitor and flushed reset
+XMC c vss cap_cmim w=11.4u l=11.4u $ 130 um2 for 195 fF
+XM4 vrst rst c vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ gate on row rail
+
+* readout follower and row select
+XM7 vdd c m7s vss sg13_hv_nmos w=3u l=1u ng=1 m=1 $ small overlap at 6 uA, low 1/f noise
+XM8 m7s rs col vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1 $ drop below 30 mV at 6 uA
+
+.ends filcount_pixel
