@@ -22,6 +22,11 @@
 
 .options num_threads=1
 
+* The counters of pixels that are not being reset float at DC, and the
+* operating point fails without a path for them. A 100 TOhm shunt on every
+* node gives that path and leaks 20 fA at 2 V, under 0.001 event a read.
+.options rshunt=1e14
+
 .include $ROOT/spice/filcount_column.spice
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice

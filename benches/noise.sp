@@ -16,8 +16,10 @@
 * comparator's integration window of about 1 ns pass nothing faster.
 * The reset and readout terms count twice (signal and reset samples) and the
 * clamp term once a side. An AC run gives the sampler gain and the LSB, and
-* quantisation adds LSB/sqrt(12). The comparator term is the input pair's
-* white noise over its integration window, from the comparator's own .noise.
+* quantisation adds LSB/sqrt(12). For the comparator, one decision at the end
+* of the transient gives the integration window, and the input-referred noise
+* of a copy of the input pair, weighted by the window's sinc squared, gives
+* its term.
 
 .param vrow={min(vdd,3.3)}
 .param vsnom=0.2
@@ -33,7 +35,7 @@
 
 * The counters of unselected pixels float at DC, so the operating points of
 * the .noise runs take a 1 TOhm shunt on every node. Its noise lies below
-* 1 Hz and its leak over this short transient is below 0.1 mV.
+* 1 Hz and it leaks 2 pA at 2 V.
 .options rshunt=1e12
 
 .include $ROOT/spice/filcount_column.spice
@@ -89,7 +91,7 @@ VDP10 dp10 0 0
 VDP11 dp11 0 0
 VDP12 dp12 0 0
 VDP13 dp13 0 0
-VDN0 dn0 0 0
+VDN0 dn0 0 DC 0 PWL(0 0 6.3u 0 6.301u {dl})
 VDN1 dn1 0 0
 VDN2 dn2 0 0
 VDN3 dn3 0 0
@@ -103,8 +105,25 @@ VDN10 dn10 0 {dl}
 VDN11 dn11 0 0
 VDN12 dn12 0 0
 VDN13 dn13 0 0
-VCLK clk 0 0
-VENABLE enable 0 0
+VCLK clk_source 0 DC 0 PWL(0 0 6.2u 0 6.201u {dl} 6.4u {dl} 6.401u 0)
+RCLK clk_source clk 1k
+VENABLE enable_source 0 DC 0 PWL(0 0 6.35u 0 6.351u {dl})
+RENABLE enable_source enable 1k
+
+* Input pair copy
+* The copy has the sizes of the comparator's XM1, XM2 and XMT and stands in
+* the integration phase with its tail on and its drains held at 1.0 V. Two
+* CCVS give 1 kOhm times the difference of the drain currents.
+VPAIRCM pair_cm 0 {vcmnom}
+VPAIRIN pair_in pair_cm DC 0 AC 1
+VPAIRD pair_drain 0 1.0
+VPAIRL pair_left pair_drain 0
+VPAIRR pair_right pair_drain 0
+XPAIR1 pair_left pair_in pair_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
+XPAIR2 pair_right pair_cm pair_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
+XPAIRT pair_tail vdd_lv 0 0 sg13_lv_nmos w=0.45u l=1.5u ng=1 m=1
+HPAIRL pair_out pair_mid VPAIRL 1k
+HPAIRR pair_mid 0 VPAIRR -1k
 
 * ------------------------------------------------------------------------------
 * Row lines and phases
@@ -124,23 +143,27 @@ VTG tg_source 0 DC 0 PWL(0 0 {topen} 0 {topen+1n} {vrow})
 RTG tg_source tg 1k
 VTGB tgb_source 0 DC {vrow} PWL(0 {vrow} {topen} {vrow} {topen+1n} 0)
 RTGB tgb_source tgb 1k
-VPHS phs_source 0 DC {vrow}
+VPHS phs_source 0 DC {vrow} PWL(0 {vrow} 6.25u {vrow} 6.251u 0)
 RPHS phs_source phs 1k
-VPHR phr_source 0 DC {vrow}
+VPHR phr_source 0 DC {vrow} PWL(0 {vrow} 6.25u {vrow} 6.251u 0)
 RPHR phr_source phr 1k
 
 .csparam vrow_value={vrow}
 .csparam corner_frequency={1/(2*3.14159265*tcds)}
 .csparam reference={vrefpnom}
 .csparam upper_frequency={fupper}
+.csparam drain_level={0.95*vdd_lv}
+.csparam output_level={0.9*vdd_lv}
 
 .control
-save v(xtile.xa0.c) v(col)
+save v(xtile.xa0.c) v(col) v(xcolumn.xcomp.right_drain) v(xcolumn.xcomp.right)
 
 * Values cross from one analysis plot to the next as variables.
 
-* gain chain, four events with the row selected
-tran 1n 6.4u 0 5n
+* gain chain, four events with the row selected, then one decision
+* The N side steps by one LSB after the clamps open, so the right side of
+* the latch falls.
+tran 1n 6.6u 0 5n
 meas tran c_before find v(xtile.xa0.c) at=2.2u
 meas tran c_after find v(xtile.xa0.c) at=6.2u
 meas tran col_before find v(col) at=2.2u
@@ -150,7 +173,21 @@ let follower_gain = (col_before - col_after)/(c_before - c_after)
 set step_v = "$&step_v"
 set follower_gain = "$&follower_gain"
 set reset_level = "$&c_before"
+meas tran window_start when v(xcolumn.xcomp.right_drain)=drain_level fall=1 from=6.39u
+meas tran window_end when v(xcolumn.xcomp.right)=output_level fall=1 from=6.39u
+let window = window_end - window_start
+set window = "$&window"
 save all
+
+* comparator, input pair copy over the integration window
+noise v(pair_out) vpairin dec 20 1k 20g
+* The first .noise run of the deck leaves its spectrum in plot noise1.
+setplot noise1
+let phase = pi*frequency*$window
+let weighted = inoise_spectrum^2*(sin(phase)/phase)^2
+let total = integ(weighted)
+let comparator_v = sqrt(total[length(total) - 1])
+set comparator_v = "$&comparator_v"
 
 * reset phase, M4 on with C at its reset level
 alter vvrst dc = $reset_level
@@ -189,7 +226,8 @@ let reset_events = sqrt(2)*$reset_rms/$step_v
 let readout_events = sqrt(2)*$readout_rms/($step_v*$follower_gain)
 let clamp_events = sqrt(2)*$clamp_rms/hold_step
 let quantisation_events = $lsb_v/sqrt(12)/hold_step
-let noise_events = sqrt(reset_events^2 + readout_events^2 + clamp_events^2 + quantisation_events^2)
+let comparator_events = $comparator_v/hold_step
+let noise_events = sqrt(reset_events^2 + readout_events^2 + clamp_events^2 + comparator_events^2 + quantisation_events^2)
 let step_mv = $step_v*1000
 let lsb_mv = $lsb_v*1000
 echo "step_mv = $&step_mv"
@@ -199,6 +237,11 @@ echo "lsb_mv = $&lsb_mv"
 echo "reset_events = $&reset_events"
 echo "readout_events = $&readout_events"
 echo "clamp_events = $&clamp_events"
+let window_ns = $window*1e9
+let comparator_uv = $comparator_v*1e6
+echo "window_ns = $&window_ns"
+echo "comparator_uv = $&comparator_uv"
+echo "comparator_events = $&comparator_events"
 echo "quantisation_events = $&quantisation_events"
 echo "noise_events = $&noise_events"
 .endc

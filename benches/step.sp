@@ -96,5 +96,18 @@ echo "dwell_ns = $&dwell_ns"
 echo "col_signal_v = $&col_sig"
 echo "col_reset_v = $&col_rst"
 echo "col_settle_uv = $&col_settle_uv"
+set step_nominal = "$&step_mv"
+
+* first event with M6 at -3 sigma
+* The VG reference drops to 0.46 of nominal, the current of an M6 drawn
+* 3 sigma weak against its replica, and only the first event is simulated.
+alter @i.xbias.ig[dc] = 23n
+tran 1n 3.6u
+meas tran weak_start find v(xtile.xa0.c) at=2.45u
+meas tran weak_first find v(xtile.xa0.c) at=3.45u
+let weak_first_step_mv = (weak_start - weak_first)*1000
+let first_step_ratio = weak_first_step_mv/$step_nominal
+echo "weak_first_step_mv = $&weak_first_step_mv"
+echo "first_step_ratio = $&first_step_ratio"
 .endc
 .end

@@ -1,0 +1,132 @@
+.. ==============================================================================
+.. design_review.rst  Review findings of the column plan and their runs
+.. ==============================================================================
+
+=========================
+Filcount design review
+=========================
+
+1 Review
+========
+
+The column plan was reviewed before any circuit was drawn by reviewers who
+had no part in it and worked only from the specification and the plan. They
+worked concrete cases by hand through headroom, range, start-up, the logic's
+sequences, the budgets and the run time of the longest deck, and reported only
+faults they could show. A second reading of the plan and the specification
+added one more case. Every finding was fixed in the plan, and each is covered
+by the test or run named in the table.
+
+2 Findings
+==========
+
+The findings are listed below with their severity, the fix and the run that
+covers each. Runs are benches of ``signoff/filcount.toml`` unless another file
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - With a fixed VG, M6 carries about 60 pA at ss_cold (P needs 24 µs to
+       return and forty events read as one) and over 100 nA at ff_hot (the
+       step passes 12 mV). A 0.3 µm² M6 spreads by σ(ln I) ≈ 0.45.
+     - serious
+     - VG and VQ come from reference currents through diode-connected
+       sg13_hv replicas, VG's with its source at V_S. M6 is 0.3 µm by 2 µm.
+       Events in one pixel are at least 1 µs apart.
+     - step and step_spread rows, count rows at ss_cold and ff_hot; the bias
+       generator is the one in every deck
+   * - 2
+     - The step equation left out M2's channel and the anode coupling through
+       C_OV5, which moves the step past 12 mV at ff_hot or below 6 mV at
+       ss_cold.
+     - serious
+     - The step follows ΔV_C = [C_P·(V_EB − V_S − V_T5) − C_OV5·V_EB] / C_T.
+       The tile schematic holds M2's channel and every overlap through the
+       device models, and wiring as cparasitic loads on X and P.
+     - step row at every corner; the extracted tile is not drawn yet
+   * - 3
+     - A free-running comparator clock put a latch edge into a floating hold
+       node as a clamp opened, about 1.7 fC (0.35 event).
+     - serious
+     - The SAR logic holds comparator_enable low outside conversions, and the
+       comparator stays in precharge while enable is low or CLK is high.
+     - count_inl_tt and count_inl; the SAR logic testbench checks the enable
+       in every cycle
+   * - 4
+     - The LSB-side node of the split CDAC touches only capacitor plates, so
+       every deck had a singular operating point and silicon an arbitrary
+       power-up charge.
+     - serious
+     - Each LSB-side node is clamped to VCM by an hv switch on its own side's
+       hold phase.
+     - every count run converges; cdac bench prints the LSB-side operating
+       point
+   * - 5
+     - At 3.63 V the row-driven hv gates exceeded their 3.3 V gate-source
+       rating.
+     - serious
+     - Row lines and phases swing to min(VDD, 3.3 V), and the flush pulls
+       VRST to 0.4 V.
+     - the count bench prints the largest hv gate-source voltage
+       (hv_vgs_max_v)
+   * - 6
+     - The hold node sees 1.54 pF of switched array, so g was 0.36 and forty
+       events at 12 mV clipped.
+     - moderate
+     - C_S is 0.75 pF, C_total about 2.34 pF and g about 0.32.
+     - count rows at ff_hot; the noise bench prints the sampler gain
+   * - 7
+     - The INL bench mixed two pixel positions of the tile.
+     - moderate
+     - The count bench reads pixel a0 of five tiles.
+     - count_inl_tt and count_inl
+   * - 8
+     - The first frame had no reset, so C started near 0 V.
+     - moderate
+     - The count bench resets every row before the gate opens.
+     - column_tt and column
+   * - 9
+     - Figures held to a lone maximum could pass by their sign.
+     - moderate
+     - INL and the model and DNL errors are printed as magnitudes.
+     - the INL measurement's tests in ``tests/test_inl.tcl`` with both signs
+   * - 10
+     - The INL budget summed to 0.26 event and left out quantisation.
+     - moderate
+     - Quantisation is added linearly, settling gets at least 14 τ and M5 is
+       0.6 µm long.
+     - count_inl_tt and count_inl
+   * - 11
+     - Area-ratio bridge sizing ignores plate perimeter (about 0.2 LSB at every
+       32-code boundary), and units written with m share one mismatch draw.
+     - moderate
+     - LSB units of 16 µm², the LSB-node parasitic as a cparasitic estimate,
+       the bridge sized from area and perimeter, every unit its own instance.
+     - cdac bench (major_error_lsb); adc_dnl waits for the model
+   * - 12
+     - The whole-column decks could take 5 to 15 minutes a corner.
+     - moderate
+     - CLK stops outside conversions, events fire in all tiles at the same
+       instants, and only measured nodes are saved.
+     - the CI run time recorded in the README
+   * - 13
+     - Opening the gate lifts P by over a volt. At −3σ M6 needs about 1.6 µs
+       to bring it back, so an event 1 µs after opening adds only part of a
+       step, and averaged corner runs hide it.
+     - moderate
+     - Counting is specified from 2 µs after the gate opens, and every bench
+       waits that long before its first event.
+     - step bench prints first_step_mv beside the mean step; a run with the
+       VG reference at 0.46 times nominal is recorded in the datasheet
+
+Two cases were read and left to simulation. The column-line margin at
+ss_cold was the first figure checked, and the noise total depends on the
+comparator meeting its 130 µV budget.
