@@ -12,7 +12,8 @@
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25
-.param treset=0.1u
+.param tflush=20n
+.param treset=80n
 .param topen=0.4u
 .param tfirst={topen+2u}
 .param tclose={tfirst+40u}
@@ -21,11 +22,6 @@
 .param tclock=62.5n
 
 .options num_threads=1
-
-* The counters of pixels that are not being reset float at DC, and the
-* operating point fails without a path for them. A 100 TOhm shunt on every
-* node gives that path and leaks 20 fA at 2 V, under 0.001 event a read.
-.options rshunt=1e14
 
 .include $ROOT/spice/filcount_column.spice
 .include $ROOT/benches/filcount_spad.spice
@@ -114,47 +110,60 @@ VTGB tgb_source 0 PWL(0 {vrow} {topen} {vrow} {topen+1n} 0 {tclose} 0 {tclose+1n
 RTGB tgb_source tgb 1k
 
 * rows never read, reset once with the others
+* The reset-only pass is high at time zero, so the operating point finds
+* every counter held at the flush level instead of floating.
 VRSOFF rs_off 0 0
-VRSTOFF rst_off_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n 1 1)
+VRSTOFF rst_off_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0)
 RRSTOFF rst_off_source rst_off 1k
-VVRSTOFF vrst_off_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n 1 1)
+VVRSTOFF vrst_off_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow})
 RVRSTOFF vrst_off_source vrst_off 1k
 
-* Each read row gets two resets: the reset-only pass at treset and the
-* reset sample of its own read, 420 ns into its row slot.
+* Each read row gets two resets: the reset-only pass, which holds every
+* counter from power-up to treset, and the reset sample of its own read,
+* 420 ns into its row slot. Each reset starts with a 20 ns flush.
 VRS0 rs0_source 0 PULSE(0 {vrow} {tread+0*trow} 1n 1n 1.7u 1 1)
 RRS0 rs0_source rs0 1k
-VRST0 rst0_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+0*trow+420n-treset} 2)
+VRST0 rst0_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
++ {tread+0*trow+420n} 0 {tread+0*trow+421n} {vrow} {tread+0*trow+500n} {vrow} {tread+0*trow+501n} 0)
 RRST0 rst0_source rst0 1k
-VVRST0 vrst0_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+0*trow+420n-treset} 2)
+VVRST0 vrst0_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
++ {tread+0*trow+420n} {vrow} {tread+0*trow+421n} 0.4 {tread+0*trow+440n} 0.4 {tread+0*trow+441n} {vrow})
 RVRST0 vrst0_source vrst0 1k
 
 VRS1 rs1_source 0 PULSE(0 {vrow} {tread+1*trow} 1n 1n 1.7u 1 1)
 RRS1 rs1_source rs1 1k
-VRST1 rst1_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+1*trow+420n-treset} 2)
+VRST1 rst1_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
++ {tread+1*trow+420n} 0 {tread+1*trow+421n} {vrow} {tread+1*trow+500n} {vrow} {tread+1*trow+501n} 0)
 RRST1 rst1_source rst1 1k
-VVRST1 vrst1_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+1*trow+420n-treset} 2)
+VVRST1 vrst1_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
++ {tread+1*trow+420n} {vrow} {tread+1*trow+421n} 0.4 {tread+1*trow+440n} 0.4 {tread+1*trow+441n} {vrow})
 RVRST1 vrst1_source vrst1 1k
 
 VRS2 rs2_source 0 PULSE(0 {vrow} {tread+2*trow} 1n 1n 1.7u 1 1)
 RRS2 rs2_source rs2 1k
-VRST2 rst2_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+2*trow+420n-treset} 2)
+VRST2 rst2_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
++ {tread+2*trow+420n} 0 {tread+2*trow+421n} {vrow} {tread+2*trow+500n} {vrow} {tread+2*trow+501n} 0)
 RRST2 rst2_source rst2 1k
-VVRST2 vrst2_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+2*trow+420n-treset} 2)
+VVRST2 vrst2_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
++ {tread+2*trow+420n} {vrow} {tread+2*trow+421n} 0.4 {tread+2*trow+440n} 0.4 {tread+2*trow+441n} {vrow})
 RVRST2 vrst2_source vrst2 1k
 
 VRS3 rs3_source 0 PULSE(0 {vrow} {tread+3*trow} 1n 1n 1.7u 1 1)
 RRS3 rs3_source rs3 1k
-VRST3 rst3_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+3*trow+420n-treset} 2)
+VRST3 rst3_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
++ {tread+3*trow+420n} 0 {tread+3*trow+421n} {vrow} {tread+3*trow+500n} {vrow} {tread+3*trow+501n} 0)
 RRST3 rst3_source rst3 1k
-VVRST3 vrst3_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+3*trow+420n-treset} 2)
+VVRST3 vrst3_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
++ {tread+3*trow+420n} {vrow} {tread+3*trow+421n} 0.4 {tread+3*trow+440n} 0.4 {tread+3*trow+441n} {vrow})
 RVRST3 vrst3_source vrst3 1k
 
 VRS4 rs4_source 0 PULSE(0 {vrow} {tread+4*trow} 1n 1n 1.7u 1 1)
 RRS4 rs4_source rs4 1k
-VRST4 rst4_source 0 PULSE(0 {vrow} {treset} 1n 1n 79n {tread+4*trow+420n-treset} 2)
+VRST4 rst4_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
++ {tread+4*trow+420n} 0 {tread+4*trow+421n} {vrow} {tread+4*trow+500n} {vrow} {tread+4*trow+501n} 0)
 RRST4 rst4_source rst4 1k
-VVRST4 vrst4_source 0 PULSE({vrow} 0.4 {treset} 1n 1n 19n {tread+4*trow+420n-treset} 2)
+VVRST4 vrst4_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
++ {tread+4*trow+420n} {vrow} {tread+4*trow+421n} 0.4 {tread+4*trow+440n} 0.4 {tread+4*trow+441n} {vrow})
 RVRST4 vrst4_source vrst4 1k
 
 * ------------------------------------------------------------------------------

@@ -5,8 +5,11 @@
 // the d_cosim input vector and its outputs onto the output vector. Each
 // vector port goes most significant bit first, and a port may hold no more
 // than 32 bits, so the outputs stay as separate ports.
+// The shim reports a time reversal when ngspice steps back by more than one
+// precision tick after Icarus has moved on. A 100 ps precision keeps the
+// few-picosecond step rejections at clock edges below that tick.
 
-`timescale 1ps/1ps
+`timescale 1ns/100ps
 
 module filcount_sar_cosim (
     input  wire        clk,
@@ -21,7 +24,7 @@ module filcount_sar_cosim (
 );
 
     // Power-on reset
-    // Pulse reset low at 1 ps. The shim sets every input to 0 before the
+    // Pulse reset low at 1 ns. The shim sets every input to 0 before the
     // flops wait on it, so a deck that holds reset_n low from time zero
     // gives no falling edge and would leave the outputs unknown.
     reg power_on_n;
