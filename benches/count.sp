@@ -214,6 +214,9 @@ meas tran code_events_20 find v(code) at=48.7u
 meas tran code_events_30 find v(code) at=50.7u
 meas tran code_events_40 find v(code) at=52.7u
 
+* column at the signal sample of 40 events, the tightest headroom
+meas tran column_40_v find v(col) at=51.39u
+
 * row time, select edge to registered code, last row
 meas tran row_select trig v(rs4) val=1 rise=1 targ v(done) val=0.6 rise=5
 let row_time_us = row_select*1e6

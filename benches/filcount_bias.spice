@@ -1,10 +1,9 @@
 * ==============================================================================
 * filcount_bias.spice  Bench bias lines from reference currents
 * ==============================================================================
-* Ports: vbn vbc vg vq vs vdd vss. VS is an input, the bench drives V_S
-* through its own source impedance. Each line is an ideal reference current
-* into a diode-connected sg13_hv device that replicates the device it biases.
-* Parameters: ibn, ibc (column sink), ig (M6, per replica unit), iq (M1).
+* VS is an input, which the bench drives through its own source impedance.
+* Each line is an ideal reference current into a diode-connected sg13_hv
+* device that replicates the device it biases.
 
 .subckt filcount_bias vbn vbc vg vq vs vdd vss
 .param ibn=6u ibc=6u ig=5n iq=20u

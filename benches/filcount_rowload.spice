@@ -1,7 +1,7 @@
 * ==============================================================================
 * filcount_rowload.spice  Column load of the unselected rows
 * ==============================================================================
-* Ports: col vss. Parameter rows: the number of rows it stands for.
+* The parameter rows gives the number of rows that the load stands for.
 
 .subckt filcount_rowload col vss
 .param rows=239

@@ -1,12 +1,11 @@
 * ==============================================================================
 * filcount_spad.spice  SPAD bench model with triggered passive avalanche
 * ==============================================================================
-* Ports: anode trigger vss. The cathode sits at V_BD + V_EB, an AC ground, so
+* The cathode sits at V_BD + V_EB, an AC ground, so
 * the junction capacitance returns to vss. A trigger above 0.5 V sets the
 * avalanche, which pulls the anode towards V_EB through the series resistance.
 * Once the trigger has fallen, the avalanche quenches as soon as its current
 * drops below the latching current, which the pixel's M1 must allow.
-* Parameters: veb (excess bias), cj (junction), rs (series), ilatch.
 
 .subckt filcount_spad anode trigger vss
 .param veb=2 cj=30f rs=1k ilatch=100u

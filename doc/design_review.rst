@@ -124,8 +124,9 @@ is named.
      - moderate
      - Counting is specified from 2 µs after the gate opens, and every bench
        waits that long before its first event.
-     - step bench prints first_step_mv beside the mean step; a run with the
-       VG reference at 0.46 times nominal is recorded in the datasheet
+     - step bench reruns the first event with the VG reference at 0.46 of
+       nominal (M6 3σ weak) and the project's own row first_event holds that
+       step to at least 0.97 of the mean step at every corner
 
 Two cases were read and left to simulation. The column-line margin at
 ss_cold was the first figure checked, and the noise total depends on the

@@ -61,5 +61,48 @@ the project root in its run folder.
 1.6 Whole column converted every row to code 0
 ----------------------------------------------
 
-The first count run registered code 0 in every row. The comparator of that run
-never changed its decision, so every trial bit was cleared.
+The first count run registered code 0 in every row. It ran on an early
+comparator whose decision never changed, so every trial bit was cleared. The
+comparator was finished and checked on its own load in the comparator deck
+(decisions of ±0.2 mV in both signs) before the next count run, which
+counted.
+
+1.7 Comparator hysteresis
+-------------------------
+
+An early comparator showed about 0.4 mV of hysteresis. The SR latch loaded
+the two latch nodes unequally, depending on the last decision. Matched
+inverters now sit between the latch nodes and the SR latch.
+
+1.8 Bridge left a 32-code error
+-------------------------------
+
+The bridge sized by hand from area, perimeter and the 8 fF wiring estimate
+left 0.066 LSB at every 32-code boundary in the cdac deck, which matches
+about 1.6 fF of LSB-side capacitance that the hand sizing did not count. The
+bridge was widened from 5.87 µm to 5.88 µm,
+which brings every major transition to 0.008 LSB in the cdac deck.
+
+1.9 Transient operating point failed at hot corners
+---------------------------------------------------
+
+The count deck at ss_hot and ff_hot stopped at time zero with "timestep too
+small". With RST low at time zero, every counter floated, and neither the DC
+nor the transient operating point converged. The reset-only pass now holds
+every counter from power-up and releases it at 80 ns, so the operating point
+finds the counters at the flush level and converges directly.
+
+1.10 Time reversal in the Icarus shim
+-------------------------------------
+
+The count deck at ss_cold converted correctly but printed two "time reversal"
+errors from the d_cosim shim, which void a run. ngspice rejected a step of a
+few picoseconds at a clock edge after Icarus had advanced, and the shim
+reports any reversal longer than one precision tick of 1 ps. The wrapper's
+precision is now 100 ps, longer than those rejections.
+
+1.11 Comparator deck stopped at a clock edge
+--------------------------------------------
+
+The comparator deck stopped with "timestep too small" at a clock edge near
+1.93 µs with a 0.1 ns step. Its step is now 0.05 ns.

@@ -1,7 +1,7 @@
 * ==============================================================================
 * filcount_colsource.spice  Cascoded 6 uA column current sink
 * ==============================================================================
-* Ports: col vbn vbc vss. VBN and VBC come from the wide-swing bias lines.
+* VBN and VBC come from the wide-swing bias lines.
 
 .subckt filcount_colsource col vbn vbc vss
 XMC col vbc mid vss sg13_hv_nmos w=4u l=1u ng=1 m=1 $ cascode, small overdrive for compliance

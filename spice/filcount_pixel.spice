@@ -1,8 +1,7 @@
 * ==============================================================================
 * filcount_pixel.spice  CTA counting pixel with time gate and readout
 * ==============================================================================
-* Ports: anode col rs rst vrst tg tgb vq vg vs vdd vss
-* Internal nodes: c (counter), x (follower source), p (gated charge node).
+* The counter node is c, the follower source x and the gated charge node p.
 
 .subckt filcount_pixel anode col rs rst vrst tg tgb vq vg vs vdd vss
 
