@@ -47,18 +47,21 @@ RTG tg_src tg 1k
 VTGB tgb_src 0 PWL(0 {vrow} 0.5u {vrow} 0.501u 0 22.5u 0 22.501u {vrow})
 RTGB tgb_src tgb 1k
 
-* row 0, reset at 0.2 us, not read
+* The first reset holds every counter from power-up, so the operating point
+* finds each counter at the flush level instead of floating.
+
+* row 0, reset until 80 ns, not read
 VRS0 rs_0 0 0
-VRST0 rst0_src 0 PWL(0 0 0.2u 0 0.201u {vrow} 0.28u {vrow} 0.281u 0)
+VRST0 rst0_src 0 PWL(0 {vrow} 0.08u {vrow} 0.081u 0)
 RRST0 rst0_src rst_0 1k
-VVRST0 vrst0_src 0 PWL(0 {vrow} 0.2u {vrow} 0.201u 0.4 0.22u 0.4 0.221u {vrow})
+VVRST0 vrst0_src 0 PWL(0 0.4 0.02u 0.4 0.021u {vrow})
 RVRST0 vrst0_src vrst_0 1k
 
-* row 1, reset at 0.2 us
+* row 1, reset until 80 ns
 VRS1 rs_1 0 0
-VRST1 rst1_src 0 PWL(0 0 0.2u 0 0.201u {vrow} 0.28u {vrow} 0.281u 0)
+VRST1 rst1_src 0 PWL(0 {vrow} 0.08u {vrow} 0.081u 0)
 RRST1 rst1_src rst_1 1k
-VVRST1 vrst1_src 0 PWL(0 {vrow} 0.2u {vrow} 0.201u 0.4 0.22u 0.4 0.221u {vrow})
+VVRST1 vrst1_src 0 PWL(0 0.4 0.02u 0.4 0.021u {vrow})
 RVRST1 vrst1_src vrst_1 1k
 
 .control

@@ -128,6 +128,10 @@ is named.
        nominal (M6 3σ weak) and the project's own row first_event holds that
        step to at least 0.97 of the mean step at every corner
 
-Two cases were read and left to simulation. The column-line margin at
-ss_cold was the first figure checked, and the noise total depends on the
-comparator meeting its 130 µV budget.
+Two cases were read and left to simulation. At ss_cold the count bench reads
+the column at 0.57 V at the signal sample of 40 events, against a sink
+compliance of about 0.3 V. The comparator's noise estimate in the noise bench
+is 124 µV at tt and 126 µV at ss_hot, inside its 130 µV budget, but 160 µV at
+ff_hot, where its integration window shortens to 3.1 ns. The total estimate
+still stays at or below 0.106 event at every corner, which meets the binding
+row and misses the 0.10 stretch row at ss_hot.

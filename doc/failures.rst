@@ -18,10 +18,11 @@ its fix.
 Every deck with a tile failed gmin and source stepping, and ngspice fell back
 to a transient operating point. The counter node C of a pixel that is not
 being reset touches only the cap_cmim, M4's off channel and gates, so its DC
-level is set by leakage alone. The transient decks start from the transient
-operating point and reset every counter before they measure. The noise deck
-needs a true operating point for .noise, so it adds a 1 TΩ shunt on every node
-(``rshunt``), whose noise lies below 1 Hz.
+level is set by leakage alone. The count, step and droop decks now hold every
+counter in reset from power-up and release it at 80 ns, so their operating
+points converge directly. The noise deck needs operating points with the row
+under test out of reset, so it adds a 1 TΩ shunt on every node (``rshunt``),
+whose noise lies below 1 Hz.
 
 1.2 VG settled too slowly
 -------------------------
