@@ -233,6 +233,8 @@ let power_uw = (-(pixel_current + sinkb_current)*supply - lv_current*supply_lv -
 echo "power_uw = $&power_uw"
 
 * largest hv gate-source voltage, gate against the lower channel terminal
+* The pixel under test of the 40-event tile and the CDS clamps stand for the
+* rest: every other hv gate sees the same row lines or a lower bias.
 let low_m2 = (v(xt4.xa0.x) + v(xt4.xa0.p) - abs(v(xt4.xa0.x) - v(xt4.xa0.p)))/2
 let low_m4 = (v(vrst4) + v(xt4.xa0.c) - abs(v(vrst4) - v(xt4.xa0.c)))/2
 let low_m6 = (v(xt4.xa0.p) + v(vs) - abs(v(xt4.xa0.p) - v(vs)))/2

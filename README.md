@@ -42,7 +42,7 @@ The same run prints the figures below. The first two are printed for review, and
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Largest hv gate-source voltage | 3.3 V rating | 3.13 V | tt | count |
+| Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps | 3.3 V rating | 3.13 V | tt | count |
 | Column at the signal sample of 40 events | above the sink's compliance | 0.57 V | ss_cold | count |
 | First event with M6 at −3σ, share of the mean step | ≥ 0.97 | 0.995 | ss_hot | step |
 | Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 15.3 ns | ss_hot | comparator |
