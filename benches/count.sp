@@ -199,23 +199,32 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 + + (v(c6)>{vdd_lv/2})*64 + (v(c7)>{vdd_lv/2})*128 + (v(c8)>{vdd_lv/2})*256
 + + (v(c9)>{vdd_lv/2})*512
 
+.csparam read_start={tread}
+.csparam row_period={trow}
+.csparam stop_time={tread+5*trow+0.2u}
+.csparam reference={vrefpnom}
+
 .control
 save v(code) v(done) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(col)
 + v(tg) v(tgb) v(rst4) v(vrst4) v(vq) v(vg) v(vs) v(vdd) v(phs) v(phr) v(vcm)
 + v(anode4) v(xt4.xa0.c) v(xt4.xa0.x) v(xt4.xa0.p) v(xt4.xa0.m7s)
 + v(xcolumn.hold_p) v(xcolumn.hold_n)
 + v(vdd_lv) i(vpix) i(vsinkb) i(vlv) i(vrefp)
-tran 0.5n 53.2u 0 2n
+tran 0.5n $&stop_time 0 2n
 
 * codes, 1700 ns into each row
-meas tran code_events_0 find v(code) at=44.7u
-meas tran code_events_10 find v(code) at=46.7u
-meas tran code_events_20 find v(code) at=48.7u
-meas tran code_events_30 find v(code) at=50.7u
-meas tran code_events_40 find v(code) at=52.7u
+let row = 0
+foreach events 0 10 20 30 40
+  let at = read_start + row*row_period + 1.7e-6
+  meas tran code_events_$events find v(code) at=$&at
+  let row = row + 1
+end
+let last_row = read_start + 4*row_period
+let last_end = last_row + row_period
 
 * column at the signal sample of 40 events, the tightest headroom
-meas tran column_40_v find v(col) at=51.39u
+let signal_sample = last_row + 0.39e-6
+meas tran column_40_v find v(col) at=$&signal_sample
 
 * row time, select edge to registered code, last row
 meas tran row_select trig v(rs4) val=1 rise=1 targ v(done) val=0.6 rise=5
@@ -223,13 +232,13 @@ let row_time_us = row_select*1e6
 echo "row_time_us = $&row_time_us"
 
 * column power over the last row, pixels and both supplies of the readout
-meas tran pixel_current avg i(vpix) from=51u to=53u
-meas tran sinkb_current avg i(vsinkb) from=51u to=53u
-meas tran lv_current avg i(vlv) from=51u to=53u
-meas tran refp_current avg i(vrefp) from=51u to=53u
+meas tran pixel_current avg i(vpix) from=$&last_row to=$&last_end
+meas tran sinkb_current avg i(vsinkb) from=$&last_row to=$&last_end
+meas tran lv_current avg i(vlv) from=$&last_row to=$&last_end
+meas tran refp_current avg i(vrefp) from=$&last_row to=$&last_end
 let supply = v(vdd)[0]
 let supply_lv = v(vdd_lv)[0]
-let power_uw = (-(pixel_current + sinkb_current)*supply - lv_current*supply_lv - refp_current*0.25)*1e6
+let power_uw = (-(pixel_current + sinkb_current)*supply - lv_current*supply_lv - refp_current*reference)*1e6
 echo "power_uw = $&power_uw"
 
 * largest hv gate-source voltage, gate against the lower channel terminal

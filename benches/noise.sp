@@ -9,11 +9,11 @@
 * ngspice devices are silent in a transient, so every term is an estimate.
 * A short transient gives the step of pixel a0 and the follower gain. Each
 * .noise run then holds one phase of the read at its operating point:
-*   reset     M4 on, output C, integrated over all frequencies (kT/C of C_T)
+*   reset     M4 on, output C, integrated from 0.1 mHz (kT/C of C_T)
 *   readout   M4 off, output the column, integrated above the CDS corner
-*   clamp     clamps on, output hold_p, integrated over all frequencies
-* Every integral stops at 1 GHz, because the 1 ns phase edges and the
-* comparator's integration window of about 1 ns pass nothing faster.
+*   clamp     clamps on, output hold_p, integrated from 0.1 mHz
+* Every integral stops at 1 GHz. Nothing samples faster, because the phase
+* edges take 1 ns and the comparator integrates over 3 to 8 ns.
 * The reset and readout terms count twice (signal and reset samples) and the
 * clamp term once a side. An AC run gives the sampler gain and the LSB, and
 * quantisation adds LSB/sqrt(12). For the comparator, one decision at the end

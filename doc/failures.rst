@@ -37,10 +37,10 @@ was removed, and the step bench prints VG at its first event.
 
 The first noise estimate integrated the hold-node noise of the clamp phase up
 to 100 GHz and read about 100 µV, where kT/C on 2.34 pF is 42 µV. Most of it
-lay above 1 GHz, from the small capacitances that the switch resistances see
-at the bottom plates. Nothing in the column samples that band, because the
-clamp edge and the comparator's integration window each last about 1 ns, so
-every integral now stops at 1 GHz.
+lay above 1 GHz, as integrals taken a decade at a time showed. Its source in
+that band was not traced. Nothing in the column samples that band, because the
+clamp edge takes 1 ns and the comparator integrates over 3 to 8 ns, so every
+integral now stops at 1 GHz.
 
 1.4 SAR outputs unknown after reset
 -----------------------------------
