@@ -12,6 +12,7 @@
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/benches/filcount_rowload.spice
+.include $ROOT/spice/filcount_colsource.spice
 
 * supply and bias
 VDD vdd 0 {vdd}

@@ -13,11 +13,9 @@ XM5 c anode x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ small overlap, DIBL belo
 XM2 x tg p vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ minimum channel charge, gate on row rail
 XM3 vdd tgb x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ holds X high, gate on row rail
 XM6 p vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ 0.6 um2 weak inversion at 5 nA
-XCWX x vss cparasitic c=0.15f $ wiring of X
-XCWP p vss cparasitic c=0.15f $ wiring of P
 
 * counter capacitor and flushed reset
-XMC c vss cap_cmim w=11.4u l=11.4u $ 130 um2 for 195 fF
+XMC c vss cap_cmim w=12.1u l=10.65u $ 129 um2 for 193 fF, all that the 13 um pitch leaves
 XM4 vrst rst c vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ gate on row rail
 
 * readout follower and row select

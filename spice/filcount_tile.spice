@@ -14,9 +14,4 @@ XA1 anode_a1 col_a rs_1 rst_1 vrst_1 tg tgb vq vg vs vdd vss filcount_pixel
 XB0 anode_b0 col_b rs_0 rst_0 vrst_0 tg tgb vq vg vs vdd vss filcount_pixel
 XB1 anode_b1 col_b rs_1 rst_1 vrst_1 tg tgb vq vg vs vdd vss filcount_pixel
 
-* column line segments
-* Metal2 over two rows of 13 um at 0.112 fF/um.
-XCWA col_a vss cparasitic c=2.92f
-XCWB col_b vss cparasitic c=2.92f
-
 .ends filcount_tile
