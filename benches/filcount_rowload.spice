@@ -11,7 +11,7 @@
 XM8 col vss col vss sg13_hv_nmos w=1u l=0.6u ng=1 m={rows} $ pixel M8, one per row
 + as=0.34p ps=2.68u ad=1e-40 pd=1e-40
 
-* Metal2 wire at 13 um and 0.112 fF/um a row
-XCW col vss cparasitic c={rows*1.458f}
+* column wire, 2.0 fF a row from the extracted tile
+XCW col vss cparasitic c={rows*2.0f}
 
 .ends filcount_rowload
