@@ -9,7 +9,7 @@ COSIM_VVP := $(BUILD)/rtl/filcount_sar_cosim.vvp
 TB_VVP    := $(BUILD)/rtl/filcount_sar_tb.vvp
 RTL       := rtl/filcount_sar.sv
 
-.PHONY: all build column test test-tools test-logic test-cosim signoff clean
+.PHONY: all build column test test-tools test-logic test-cosim signoff crossed clean
 
 all: build
 
@@ -56,6 +56,13 @@ test-cosim: $(COSIM_VVP)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+crossed: build
+	SIGNOFF=$(SIGNOFF) tclsh tools/crossed.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -119,9 +119,9 @@ VPAIRIN pair_in pair_cm DC 0 AC 1
 VPAIRD pair_drain 0 1.0
 VPAIRL pair_left pair_drain 0
 VPAIRR pair_right pair_drain 0
-XPAIR1 pair_left pair_in pair_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
-XPAIR2 pair_right pair_cm pair_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
-XPAIRT pair_tail vdd_lv 0 0 sg13_lv_nmos w=0.45u l=1.5u ng=1 m=1
+XPAIR1 pair_left pair_in pair_tail 0 sg13_lv_nmos w=18u l=0.4u ng=1 m=1
+XPAIR2 pair_right pair_cm pair_tail 0 sg13_lv_nmos w=18u l=0.4u ng=1 m=1
+XPAIRT pair_tail vdd_lv 0 0 sg13_lv_nmos w=0.7u l=1.5u ng=1 m=1
 HPAIRL pair_out pair_mid VPAIRL 1k
 HPAIRR pair_mid 0 VPAIRR -1k
 

@@ -19,18 +19,19 @@ XPG2 evaluate_early clk gate_mid vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1   $
 XNB1 evaluate_b evaluate_early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1    $ buffer first stage
 XPB1 evaluate_b evaluate_early vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XNB2 evaluate evaluate_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1          $ drives the tail and four precharge gates
-XPB2 evaluate evaluate_b vdd_lv vdd_lv sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1    $ sub-ns edges on about 15 fF
+XPB2 evaluate evaluate_b vdd_lv vdd_lv sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1    $ sub-ns edges on about 20 fF
 
 * Input pair and tail
-XM1 left_drain inp tail vss sg13_lv_nmos w=6u l=0.4u ng=1 m=1     $ wide for gm/Id near 22, 2.4 um2 for about 2 mV offset sigma
-XM2 right_drain inn tail vss sg13_lv_nmos w=6u l=0.4u ng=1 m=1    $ matched to XM1
-XMT tail evaluate vss vss sg13_lv_nmos w=0.45u l=1.5u ng=1 m=1     $ long tail sets about 10 uA a side, a 5 ns integration
+XM1 left_drain inp tail vss sg13_lv_nmos w=18u l=0.4u ng=1 m=1    $ wide for gm/Id near 23, 7.2 um2 for about 1.2 mV offset sigma
+XM2 right_drain inn tail vss sg13_lv_nmos w=18u l=0.4u ng=1 m=1   $ matched to XM1
+XMT tail evaluate vss vss sg13_lv_nmos w=0.7u l=1.5u ng=1 m=1      $ long tail sets about 18 uA a side, a 5 ns integration
 
 * Integration capacitors
-* About 100 fF on each drain stretches the integration window to 5 ns, which
-* keeps the input-referred noise under 130 uV rms.
-XCL left_drain vss cap_cmim w=7.5u l=7.5u                         $ 86 fF, matched to XCR
-XCR right_drain vss cap_cmim w=7.5u l=7.5u                        $ 86 fF
+* About 170 fF on each drain gives a window of about 5 ns at the typical corner
+* with 18 uA a side. The noise estimate falls as this capacitance grows, and
+* this size keeps it under 100 uV rms at the four sign-off corners.
+XCL left_drain vss cap_cmim w=10.6u l=10.6u                       $ 170 fF, matched to XCR
+XCR right_drain vss cap_cmim w=10.6u l=10.6u                      $ 170 fF
 
 * Cross-coupled latch
 XM3 left right left_drain vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ NMOS regeneration, gm about 0.5 mS
@@ -41,8 +42,8 @@ XM6 right left vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ matched to X
 * Precharge
 XP1 left evaluate vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1        $ restores in under 5 ns
 XP2 right evaluate vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XP3 left_drain evaluate vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1  $ restores 100 fF in under 10 ns
-XP4 right_drain evaluate vdd_lv vdd_lv sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XP3 left_drain evaluate vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u ng=1 m=1    $ restores 170 fF in about 4 ns
+XP4 right_drain evaluate vdd_lv vdd_lv sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * Output inverters
 * Inverters isolate the latch nodes from the SR latch, whose input load would

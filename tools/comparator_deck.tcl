@@ -117,9 +117,9 @@ VNIN noise_inp noise_cm DC 0 AC 1
 VND1 noise_drain 0 1.0
 VNDL noise_d1 noise_drain 0
 VNDR noise_d2 noise_drain 0
-XNM1 noise_d1 noise_inp noise_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
-XNM2 noise_d2 noise_cm noise_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
-XNMT noise_tail vdd_lv 0 0 sg13_lv_nmos w=0.45u l=1.5u ng=1 m=1
+XNM1 noise_d1 noise_inp noise_tail 0 sg13_lv_nmos w=18u l=0.4u ng=1 m=1
+XNM2 noise_d2 noise_cm noise_tail 0 sg13_lv_nmos w=18u l=0.4u ng=1 m=1
+XNMT noise_tail vdd_lv 0 0 sg13_lv_nmos w=0.7u l=1.5u ng=1 m=1
 HNL noise_out noise_mid VNDL 1k
 HNR noise_mid 0 VNDR -1k
 
@@ -157,7 +157,9 @@ meas tran tout when v(outp)=half fall=1 from=1640n
 let decision_ns = (tout - tclk)*1e9
 echo "decision_ns = $&decision_ns"
 * Offset from the flip of outp on the ramp
-meas tran tflip when v(outp)=half rise=1 from=1820n
+* The flip is taken as the first crossing either way, so that a comparator of
+* inverted sense still prints every figure and fails only its rows.
+meas tran tflip when v(outp)=half cross=1 from=1820n
 let k = floor((tflip - 26.25n)/62.5n)
 let teval = 26.25n + k*62.5n - 1n
 let tprev = teval - 62.5n
