@@ -14,7 +14,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON    ?= python3
 
-.PHONY: all build layout picture column test test-tools test-logic test-cosim signoff clean
+.PHONY: all build layout picture column test test-tools test-logic test-cosim signoff crossed clean
 
 all: build
 
@@ -82,6 +82,13 @@ test-cosim: $(COSIM_VVP)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ------------------------------------------------------------------------------
+
+crossed: build
+	SIGNOFF=$(SIGNOFF) tclsh tools/crossed.tcl
 
 clean:
 	rm -rf $(BUILD)
