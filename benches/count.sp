@@ -7,19 +7,34 @@
 * ------------------------------------------------------------------------------
 
 * Pixel a0 of tile k counts 10 k events in one exposure and is read as row k.
-* The gate opens 2 us before the first event so that P has settled on V_S.
+* Each exposure starts at the reset of the row's own slot, row k at
+* tslot + k trow, as in the rolling readout. The gate opens once the five
+* rows are deselected, 2 us before the first event so that P has settled on
+* V_S, and every row is read again at tread + k trow.
 .param vrow={min(vdd,3.3)}
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25
+.param trow=2u
+.param tclock=62.5n
 .param tflush=20n
 .param treset=80n
-.param topen=0.4u
+.param tslot=0.1u
+.param topen={tslot+5*trow}
 .param tfirst={topen+2u}
 .param tclose={tfirst+40u}
 .param tread={tclose+0.6u}
-.param trow=2u
-.param tclock=62.5n
+
+* read slot
+* RST is held until 20 ns before the reset sample. The column's rise after
+* the flush kicks C through M7's gate-source capacitance, and the soft reset
+* works that kick off only slowly, so the longer RST is held, the less of the
+* signal stays in the reset level.
+.param tsignal=400n
+.param trst=420n
+.param trelease=830n
+.param treference=850n
+.param tdeselect=1.7u
 
 .options num_threads=1
 
@@ -118,62 +133,77 @@ RRSTOFF rst_off_source rst_off 1k
 VVRSTOFF vrst_off_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow})
 RVRSTOFF vrst_off_source vrst_off 1k
 
-* Each read row gets two resets: the reset-only pass, which holds every
-* counter from power-up to treset, and the reset sample of its own read,
-* 420 ns into its row slot. Each reset starts with a 20 ns flush.
-VRS0 rs0_source 0 PULSE(0 {vrow} {tread+0*trow} 1n 1n 1.7u 1 1)
+* Each read row gets three resets: the power-up pass, which holds every
+* counter from time zero to treset, the reset of the slot that starts its
+* exposure and the reset sample of its read. Each starts with a 20 ns flush.
+VRS0 rs0_source 0 PULSE(0 {vrow} {tslot+0*trow} 1n 1n {tdeselect} {tread-tslot} 2)
 RRS0 rs0_source rs0 1k
 VRST0 rst0_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
-+ {tread+0*trow+420n} 0 {tread+0*trow+421n} {vrow} {tread+0*trow+500n} {vrow} {tread+0*trow+501n} 0)
++ {tslot+0*trow+trst} 0 {tslot+0*trow+trst+1n} {vrow} {tslot+0*trow+trelease} {vrow} {tslot+0*trow+trelease+1n} 0
++ {tread+0*trow+trst} 0 {tread+0*trow+trst+1n} {vrow} {tread+0*trow+trelease} {vrow} {tread+0*trow+trelease+1n} 0)
 RRST0 rst0_source rst0 1k
 VVRST0 vrst0_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tread+0*trow+420n} {vrow} {tread+0*trow+421n} 0.4 {tread+0*trow+440n} 0.4 {tread+0*trow+441n} {vrow})
++ {tslot+0*trow+trst} {vrow} {tslot+0*trow+trst+1n} 0.4 {tslot+0*trow+trst+tflush} 0.4 {tslot+0*trow+trst+tflush+1n} {vrow}
++ {tread+0*trow+trst} {vrow} {tread+0*trow+trst+1n} 0.4 {tread+0*trow+trst+tflush} 0.4 {tread+0*trow+trst+tflush+1n} {vrow})
 RVRST0 vrst0_source vrst0 1k
 
-VRS1 rs1_source 0 PULSE(0 {vrow} {tread+1*trow} 1n 1n 1.7u 1 1)
+VRS1 rs1_source 0 PULSE(0 {vrow} {tslot+1*trow} 1n 1n {tdeselect} {tread-tslot} 2)
 RRS1 rs1_source rs1 1k
 VRST1 rst1_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
-+ {tread+1*trow+420n} 0 {tread+1*trow+421n} {vrow} {tread+1*trow+500n} {vrow} {tread+1*trow+501n} 0)
++ {tslot+1*trow+trst} 0 {tslot+1*trow+trst+1n} {vrow} {tslot+1*trow+trelease} {vrow} {tslot+1*trow+trelease+1n} 0
++ {tread+1*trow+trst} 0 {tread+1*trow+trst+1n} {vrow} {tread+1*trow+trelease} {vrow} {tread+1*trow+trelease+1n} 0)
 RRST1 rst1_source rst1 1k
 VVRST1 vrst1_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tread+1*trow+420n} {vrow} {tread+1*trow+421n} 0.4 {tread+1*trow+440n} 0.4 {tread+1*trow+441n} {vrow})
++ {tslot+1*trow+trst} {vrow} {tslot+1*trow+trst+1n} 0.4 {tslot+1*trow+trst+tflush} 0.4 {tslot+1*trow+trst+tflush+1n} {vrow}
++ {tread+1*trow+trst} {vrow} {tread+1*trow+trst+1n} 0.4 {tread+1*trow+trst+tflush} 0.4 {tread+1*trow+trst+tflush+1n} {vrow})
 RVRST1 vrst1_source vrst1 1k
 
-VRS2 rs2_source 0 PULSE(0 {vrow} {tread+2*trow} 1n 1n 1.7u 1 1)
+VRS2 rs2_source 0 PULSE(0 {vrow} {tslot+2*trow} 1n 1n {tdeselect} {tread-tslot} 2)
 RRS2 rs2_source rs2 1k
 VRST2 rst2_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
-+ {tread+2*trow+420n} 0 {tread+2*trow+421n} {vrow} {tread+2*trow+500n} {vrow} {tread+2*trow+501n} 0)
++ {tslot+2*trow+trst} 0 {tslot+2*trow+trst+1n} {vrow} {tslot+2*trow+trelease} {vrow} {tslot+2*trow+trelease+1n} 0
++ {tread+2*trow+trst} 0 {tread+2*trow+trst+1n} {vrow} {tread+2*trow+trelease} {vrow} {tread+2*trow+trelease+1n} 0)
 RRST2 rst2_source rst2 1k
 VVRST2 vrst2_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tread+2*trow+420n} {vrow} {tread+2*trow+421n} 0.4 {tread+2*trow+440n} 0.4 {tread+2*trow+441n} {vrow})
++ {tslot+2*trow+trst} {vrow} {tslot+2*trow+trst+1n} 0.4 {tslot+2*trow+trst+tflush} 0.4 {tslot+2*trow+trst+tflush+1n} {vrow}
++ {tread+2*trow+trst} {vrow} {tread+2*trow+trst+1n} 0.4 {tread+2*trow+trst+tflush} 0.4 {tread+2*trow+trst+tflush+1n} {vrow})
 RVRST2 vrst2_source vrst2 1k
 
-VRS3 rs3_source 0 PULSE(0 {vrow} {tread+3*trow} 1n 1n 1.7u 1 1)
+VRS3 rs3_source 0 PULSE(0 {vrow} {tslot+3*trow} 1n 1n {tdeselect} {tread-tslot} 2)
 RRS3 rs3_source rs3 1k
 VRST3 rst3_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
-+ {tread+3*trow+420n} 0 {tread+3*trow+421n} {vrow} {tread+3*trow+500n} {vrow} {tread+3*trow+501n} 0)
++ {tslot+3*trow+trst} 0 {tslot+3*trow+trst+1n} {vrow} {tslot+3*trow+trelease} {vrow} {tslot+3*trow+trelease+1n} 0
++ {tread+3*trow+trst} 0 {tread+3*trow+trst+1n} {vrow} {tread+3*trow+trelease} {vrow} {tread+3*trow+trelease+1n} 0)
 RRST3 rst3_source rst3 1k
 VVRST3 vrst3_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tread+3*trow+420n} {vrow} {tread+3*trow+421n} 0.4 {tread+3*trow+440n} 0.4 {tread+3*trow+441n} {vrow})
++ {tslot+3*trow+trst} {vrow} {tslot+3*trow+trst+1n} 0.4 {tslot+3*trow+trst+tflush} 0.4 {tslot+3*trow+trst+tflush+1n} {vrow}
++ {tread+3*trow+trst} {vrow} {tread+3*trow+trst+1n} 0.4 {tread+3*trow+trst+tflush} 0.4 {tread+3*trow+trst+tflush+1n} {vrow})
 RVRST3 vrst3_source vrst3 1k
 
-VRS4 rs4_source 0 PULSE(0 {vrow} {tread+4*trow} 1n 1n 1.7u 1 1)
+VRS4 rs4_source 0 PULSE(0 {vrow} {tslot+4*trow} 1n 1n {tdeselect} {tread-tslot} 2)
 RRS4 rs4_source rs4 1k
 VRST4 rst4_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
-+ {tread+4*trow+420n} 0 {tread+4*trow+421n} {vrow} {tread+4*trow+500n} {vrow} {tread+4*trow+501n} 0)
++ {tslot+4*trow+trst} 0 {tslot+4*trow+trst+1n} {vrow} {tslot+4*trow+trelease} {vrow} {tslot+4*trow+trelease+1n} 0
++ {tread+4*trow+trst} 0 {tread+4*trow+trst+1n} {vrow} {tread+4*trow+trelease} {vrow} {tread+4*trow+trelease+1n} 0)
 RRST4 rst4_source rst4 1k
 VVRST4 vrst4_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tread+4*trow+420n} {vrow} {tread+4*trow+421n} 0.4 {tread+4*trow+440n} 0.4 {tread+4*trow+441n} {vrow})
++ {tslot+4*trow+trst} {vrow} {tslot+4*trow+trst+1n} 0.4 {tslot+4*trow+trst+tflush} 0.4 {tslot+4*trow+trst+tflush+1n} {vrow}
++ {tread+4*trow+trst} {vrow} {tread+4*trow+trst+1n} 0.4 {tread+4*trow+trst+tflush} 0.4 {tread+4*trow+trst+tflush+1n} {vrow})
 RVRST4 vrst4_source vrst4 1k
 
 * ------------------------------------------------------------------------------
 * Sampling phases, conversion start and clock
 * ------------------------------------------------------------------------------
 
-* Both clamps hold from power-up and open 400 ns and 850 ns into each row.
-VPHS phs_source 0 PULSE({vrow} 0 {tread+400n} 1n 1n 1.599u {trow} 5)
+* Both clamps hold from power-up and open at tsignal and treference into
+* every slot, so that the slots that start the exposures load the column as
+* the reads do. Each phase is the sum of a read pulse train and a
+* reset-slot train that pulls it low.
+VPHSSLOT phs_slot 0 PULSE(0 {-vrow} {tslot+tsignal} 1n 1n {trow-tsignal-1n} {trow} 5)
+VPHS phs_source phs_slot PULSE({vrow} 0 {tread+tsignal} 1n 1n {trow-tsignal-1n} {trow} 5)
 RPHS phs_source phs 1k
-VPHR phr_source 0 PULSE({vrow} 0 {tread+850n} 1n 1n 1.149u {trow} 5)
+VPHRSLOT phr_slot 0 PULSE(0 {-vrow} {tslot+treference} 1n 1n {trow-treference-1n} {trow} 5)
+VPHR phr_source phr_slot PULSE({vrow} 0 {tread+treference} 1n 1n {trow-treference-1n} {trow} 5)
 RPHR phr_source phr 1k
 
 VRESETN reset_n_source 0 PWL(0 0 50n 0 51n {vdd_lv})
@@ -190,6 +220,18 @@ VCLK4 clk_source clk_d PULSE(0 {vdd_lv} {tread+4*trow+870n} 1n 1n {tclock/2-1n} 
 RCLK clk_source clk 1k
 
 * ------------------------------------------------------------------------------
+* Inner pixel nodes
+* ------------------------------------------------------------------------------
+
+* Every probe of a node inside a tile is here, so that the names can follow
+* the extracted tile. The buffers copy a node to the top level.
+EC0 c_0 0 xt0.xa0.c 0 1
+EC4 c_4 0 xt4.xa0.c 0 1
+EX4 x_4 0 xt4.xa0.x 0 1
+EP4 p_4 0 xt4.xa0.p 0 1
+EM4 m7s_4 0 xt4.xa0.m7s 0 1
+
+* ------------------------------------------------------------------------------
 * Measurement helpers
 * ------------------------------------------------------------------------------
 
@@ -203,11 +245,13 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 .csparam row_period={trow}
 .csparam stop_time={tread+5*trow+0.2u}
 .csparam reference={vrefpnom}
+.csparam signal_time={tsignal}
+.csparam reference_time={treference}
 
 .control
 save v(code) v(done) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(col)
 + v(tg) v(tgb) v(rst4) v(vrst4) v(vq) v(vg) v(vs) v(vdd) v(phs) v(phr) v(vcm)
-+ v(anode4) v(xt4.xa0.c) v(xt4.xa0.x) v(xt4.xa0.p) v(xt4.xa0.m7s)
++ v(anode4) v(c_0) v(c_4) v(x_4) v(p_4) v(m7s_4)
 + v(xcolumn.hold_p) v(xcolumn.hold_n)
 + v(vdd_lv) i(vpix) i(vsinkb) i(vlv) i(vrefp)
 tran 0.5n $&stop_time 0 2n
@@ -223,11 +267,33 @@ let last_row = read_start + 4*row_period
 let last_end = last_row + row_period
 
 * column at the signal sample of 40 events, the tightest headroom
-let signal_sample = last_row + 0.39e-6
+let signal_sample = last_row + signal_time - 10n
 meas tran column_40_v find v(col) at=$&signal_sample
 
-* row time, select edge to registered code, last row
-meas tran row_select trig v(rs4) val=1 rise=1 targ v(done) val=0.6 rise=5
+* selection step, zero-event offset and reset level on C
+* The step is the CDS difference on C per event between 0 and 40 events.
+let before_select = read_start - 10n
+let signal_0 = read_start + signal_time
+let reset_0 = read_start + reference_time
+let signal_40 = last_row + signal_time
+let reset_40 = last_row + reference_time
+meas tran c0_unselected find v(c_0) at=$&before_select
+meas tran c0_signal find v(c_0) at=$&signal_0
+meas tran c0_reset find v(c_0) at=$&reset_0
+meas tran c40_signal find v(c_4) at=$&signal_40
+meas tran c40_reset find v(c_4) at=$&reset_40
+let c_step = ((c40_reset - c40_signal) - (c0_reset - c0_signal))/40
+let c_step_mv = c_step*1000
+let selection_step_mv = (c0_unselected - c0_signal)*1000
+let zero_offset_events = abs(c0_reset - c0_signal)/c_step
+let reset_difference_events = abs(c40_reset - c0_reset)/c_step
+echo "c_step_mv = $&c_step_mv"
+echo "selection_step_mv = $&selection_step_mv"
+echo "zero_offset_events = $&zero_offset_events"
+echo "reset_difference_events = $&reset_difference_events"
+
+* row time, select edge of the read to registered code, last row
+meas tran row_select trig v(rs4) val=1 rise=2 targ v(done) val=0.6 rise=5
 let row_time_us = row_select*1e6
 echo "row_time_us = $&row_time_us"
 
@@ -244,19 +310,19 @@ echo "power_uw = $&power_uw"
 * largest hv gate-source voltage, gate against the lower channel terminal
 * The pixel under test of the 40-event tile and the CDS clamps stand for the
 * rest: every other hv gate sees the same row lines or a lower bias.
-let low_m2 = (v(xt4.xa0.x) + v(xt4.xa0.p) - abs(v(xt4.xa0.x) - v(xt4.xa0.p)))/2
-let low_m4 = (v(vrst4) + v(xt4.xa0.c) - abs(v(vrst4) - v(xt4.xa0.c)))/2
-let low_m6 = (v(xt4.xa0.p) + v(vs) - abs(v(xt4.xa0.p) - v(vs)))/2
-let low_m8 = (v(xt4.xa0.m7s) + v(col) - abs(v(xt4.xa0.m7s) - v(col)))/2
+let low_m2 = (v(x_4) + v(p_4) - abs(v(x_4) - v(p_4)))/2
+let low_m4 = (v(vrst4) + v(c_4) - abs(v(vrst4) - v(c_4)))/2
+let low_m6 = (v(p_4) + v(vs) - abs(v(p_4) - v(vs)))/2
+let low_m8 = (v(m7s_4) + v(col) - abs(v(m7s_4) - v(col)))/2
 let low_clamp_p = (v(xcolumn.hold_p) + v(vcm) - abs(v(xcolumn.hold_p) - v(vcm)))/2
 let low_clamp_n = (v(xcolumn.hold_n) + v(vcm) - abs(v(xcolumn.hold_n) - v(vcm)))/2
 let vgs_m1 = vecmax(abs(v(vq)))
 let vgs_m2 = vecmax(abs(v(tg) - low_m2))
-let vgs_m3 = vecmax(abs(v(tgb) - v(xt4.xa0.x)))
+let vgs_m3 = vecmax(abs(v(tgb) - v(x_4)))
 let vgs_m4 = vecmax(abs(v(rst4) - low_m4))
-let vgs_m5 = vecmax(abs(v(anode4) - v(xt4.xa0.x)))
+let vgs_m5 = vecmax(abs(v(anode4) - v(x_4)))
 let vgs_m6 = vecmax(abs(v(vg) - low_m6))
-let vgs_m7 = vecmax(abs(v(xt4.xa0.c) - v(xt4.xa0.m7s)))
+let vgs_m7 = vecmax(abs(v(c_4) - v(m7s_4)))
 let vgs_m8 = vecmax(abs(v(rs4) - low_m8))
 let vgs_clamp = vecmax(abs(v(phs) - low_clamp_p))
 let vgs_clamp_n = vecmax(abs(v(phr) - low_clamp_n))

@@ -6,7 +6,7 @@
 * device that replicates the device it biases.
 
 .subckt filcount_bias vbn vbc vg vq vs vdd vss
-.param ibn=6u ibc=6u ig=5n iq=20u
+.param ibn=6u ibc=6u ig=15n iq=20u
 
 * column sink, VBN
 IBN vdd vbn {ibn}
@@ -19,8 +19,21 @@ XDC vbc vbc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1 m=1 $ wide-swing cascode bia
 
 * discharge device, VG
 * The replica's source sits at V_S so that M6 tracks process and temperature.
+* Its ten units are separate instances, because copies made with m share one
+* mismatch draw. IG is 15 nA a unit so that an M6 drawn 4.5 sigma weak still
+* returns P to V_S between events, and one drawn 4.5 sigma strong still takes
+* only a few percent of the step during the anode dwell.
 IG vdd vg {10*ig}
-XDG vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=10 $ ten units of M6
+XDG0 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG1 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG2 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG3 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG4 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG5 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG6 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG7 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG8 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG9 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
 
 * quench device, VQ
 IQ vdd vq {iq}

@@ -27,6 +27,17 @@
 .param vrefpnom=0.25
 .param topen=0.3u
 .param tfirst={topen+2u}
+.param nevents=4
+
+* one decision after the last event
+* The clock rises 100 ns before the next event would come, the clamps open,
+* the N side steps by one LSB, the comparator is enabled and the falling
+* clock edge starts the decision.
+.param tsettled={tfirst+nevents*1u-100n}
+.param tclamp={tsettled+50n}
+.param tdac={tsettled+100n}
+.param tenable={tsettled+150n}
+.param tdecide={tsettled+200n}
 .param tcds=450n
 .param fupper=1g
 .param dl={vdd_lv}
@@ -69,7 +80,7 @@ XLOAD col 0 filcount_rowload rows=238
 XLOADB col_b 0 filcount_rowload rows=238
 XSINKB col_b vbn vbc 0 filcount_colsource
 XSPAD anode trigger 0 filcount_spad
-VTRIG trigger 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u 4)
+VTRIG trigger 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u {nevents})
 
 XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
@@ -91,7 +102,7 @@ VDP10 dp10 0 0
 VDP11 dp11 0 0
 VDP12 dp12 0 0
 VDP13 dp13 0 0
-VDN0 dn0 0 DC 0 PWL(0 0 6.3u 0 6.301u {dl})
+VDN0 dn0 0 DC 0 PWL(0 0 {tdac} 0 {tdac+1n} {dl})
 VDN1 dn1 0 0
 VDN2 dn2 0 0
 VDN3 dn3 0 0
@@ -105,9 +116,9 @@ VDN10 dn10 0 {dl}
 VDN11 dn11 0 0
 VDN12 dn12 0 0
 VDN13 dn13 0 0
-VCLK clk_source 0 DC 0 PWL(0 0 6.2u 0 6.201u {dl} 6.4u {dl} 6.401u 0)
+VCLK clk_source 0 DC 0 PWL(0 0 {tsettled} 0 {tsettled+1n} {dl} {tdecide} {dl} {tdecide+1n} 0)
 RCLK clk_source clk 1k
-VENABLE enable_source 0 DC 0 PWL(0 0 6.35u 0 6.351u {dl})
+VENABLE enable_source 0 DC 0 PWL(0 0 {tenable} 0 {tenable+1n} {dl})
 RENABLE enable_source enable 1k
 
 * Input pair copy
@@ -124,6 +135,15 @@ XPAIR2 pair_right pair_cm pair_tail 0 sg13_lv_nmos w=6u l=0.4u ng=1 m=1
 XPAIRT pair_tail vdd_lv 0 0 sg13_lv_nmos w=0.45u l=1.5u ng=1 m=1
 HPAIRL pair_out pair_mid VPAIRL 1k
 HPAIRR pair_mid 0 VPAIRR -1k
+
+* ------------------------------------------------------------------------------
+* Inner pixel nodes
+* ------------------------------------------------------------------------------
+
+* Every probe of a node inside the tile is here, so that the names can follow
+* the extracted tile. The buffer copies a node to the top level and adds no
+* noise.
+ECA0 c_a0 0 xtile.xa0.c 0 1
 
 * ------------------------------------------------------------------------------
 * Row lines and phases
@@ -143,12 +163,16 @@ VTG tg_source 0 DC 0 PWL(0 0 {topen} 0 {topen+1n} {vrow})
 RTG tg_source tg 1k
 VTGB tgb_source 0 DC {vrow} PWL(0 {vrow} {topen} {vrow} {topen+1n} 0)
 RTGB tgb_source tgb 1k
-VPHS phs_source 0 DC {vrow} PWL(0 {vrow} 6.25u {vrow} 6.251u 0)
+VPHS phs_source 0 DC {vrow} PWL(0 {vrow} {tclamp} {vrow} {tclamp+1n} 0)
 RPHS phs_source phs 1k
-VPHR phr_source 0 DC {vrow} PWL(0 {vrow} 6.25u {vrow} 6.251u 0)
+VPHR phr_source 0 DC {vrow} PWL(0 {vrow} {tclamp} {vrow} {tclamp+1n} 0)
 RPHR phr_source phr 1k
 
 .csparam vrow_value={vrow}
+.csparam before_time={tfirst-100n}
+.csparam settled_time={tsettled}
+.csparam decide_time={tdecide}
+.csparam event_count={nevents}
 .csparam corner_frequency={1/(2*3.14159265*tcds)}
 .csparam reference={vrefpnom}
 .csparam upper_frequency={fupper}
@@ -156,25 +180,27 @@ RPHR phr_source phr 1k
 .csparam output_level={0.9*vdd_lv}
 
 .control
-save v(xtile.xa0.c) v(col) v(xcolumn.xcomp.right_drain) v(xcolumn.xcomp.right)
+save v(c_a0) v(col) v(xcolumn.xcomp.right_drain) v(xcolumn.xcomp.right)
 
 * Values cross from one analysis plot to the next as variables.
 
 * gain chain, four events with the row selected, then one decision
 * The N side steps by one LSB after the clamps open, so the right side of
 * the latch falls.
-tran 1n 6.6u 0 5n
-meas tran c_before find v(xtile.xa0.c) at=2.2u
-meas tran c_after find v(xtile.xa0.c) at=6.2u
-meas tran col_before find v(col) at=2.2u
-meas tran col_after find v(col) at=6.2u
-let step_v = (c_before - c_after)/4
+let stop = decide_time + 200n
+tran 1n $&stop 0 5n
+meas tran c_before find v(c_a0) at=$&before_time
+meas tran c_after find v(c_a0) at=$&settled_time
+meas tran col_before find v(col) at=$&before_time
+meas tran col_after find v(col) at=$&settled_time
+let step_v = (c_before - c_after)/event_count
 let follower_gain = (col_before - col_after)/(c_before - c_after)
 set step_v = "$&step_v"
 set follower_gain = "$&follower_gain"
 set reset_level = "$&c_before"
-meas tran window_start when v(xcolumn.xcomp.right_drain)=drain_level fall=1 from=6.39u
-meas tran window_end when v(xcolumn.xcomp.right)=output_level fall=1 from=6.39u
+let window_from = decide_time - 10n
+meas tran window_start when v(xcolumn.xcomp.right_drain)=drain_level fall=1 from=$&window_from
+meas tran window_end when v(xcolumn.xcomp.right)=output_level fall=1 from=$&window_from
 let window = window_end - window_start
 set window = "$&window"
 save all
@@ -192,7 +218,7 @@ set comparator_v = "$&comparator_v"
 * reset phase, M4 on with C at its reset level
 alter vvrst dc = $reset_level
 alter vrst dc = $&vrow_value
-noise v(xtile.xa0.c) vvs dec 10 1e-4 $&upper_frequency
+noise v(c_a0) vvs dec 10 1e-4 $&upper_frequency
 set reset_rms = "$&onoise_total"
 
 * readout phase, M4 off and the clamps closed

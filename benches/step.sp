@@ -2,96 +2,130 @@
 * step.sp  Counter step of one tile pixel over 20 events
 * ==============================================================================
 * Pixel a0 counts 20 events 1 us apart at V_S = 0.2 V with its column loaded
-* by the other rows, the column sink and the CDS sampler. The gate opens at
-* 0.5 us and the first event comes 2 us later. Row 0 is read at the end.
+* by the other rows, the column sink and the CDS sampler. Its exposure starts
+* at the reset of its own read slot, the gate opens once the row is
+* deselected, and the first event comes 2 us after opening. Row 0 is read
+* again 1 us after the last event.
 
 .param vrow={min(vdd,3.3)}
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 
-.include $ROOT/benches/filcount_spad.spice
-.include $ROOT/benches/filcount_bias.spice
-.include $ROOT/benches/filcount_rowload.spice
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
 
-* supply and bias
-VDD vdd 0 {vdd}
-VVS vs_src 0 {vsnom}
-RVS vs_src vs 1k
-XBIAS vbn vbc vg vq vs vdd 0 filcount_bias
+.param tslot=0.1u
+.param topen={tslot+2u}
+.param tfirst={topen+2u}
+.param nevents=20
+.param tread={tfirst+nevents*1u}
+.param tclose={tread+2u}
 
-* tile under test
-XTILE col_a col_b rs_0 rs_1 rst_0 rst_1 vrst_0 vrst_1 tg tgb vq vg vs
-+ anode_a0 anode_a1 anode_b0 anode_b1 vdd 0 filcount_tile
+* sigma of ln(I) of M6 against its replica, held by the discharge_spread row
+.param m6sigma=0.30
 
-* column a load
-XLOADA col_a 0 filcount_rowload rows=238
-XSRCA col_a vbn vbc 0 filcount_colsource
-XCSA col_a 0 cap_cmim w=22.4u l=22.4u $ CDS sampler, 0.75 pF
+* C_P is read well above M6's corner, below 100 MHz, and well below the
+* pole of M2's channel with X, above 1 GHz.
+.param fcp=500meg
 
-* column b load
-XLOADB col_b 0 filcount_rowload rows=238
-XSRCB col_b vbn vbc 0 filcount_colsource
+.include $ROOT/benches/filcount_fixture.spice
 
-* SPADs, events on a0 only
-XSA0 anode_a0 trig 0 filcount_spad
-XSA1 anode_a1 0 0 filcount_spad
-XSB0 anode_b0 0 0 filcount_spad
-XSB1 anode_b1 0 0 filcount_spad
-
-* events 1 us apart from 2.5 us, triggers of 0.5 ns
-VTRIG trig 0 PULSE(0 1 2.5u 0.1n 0.1n 0.5n 1u 20)
-
-* time gate, opens at 0.5 us
-VTG tg_src 0 PWL(0 0 0.5u 0 0.501u {vrow})
-RTG tg_src tg 1k
-VTGB tgb_src 0 PWL(0 {vrow} 0.5u {vrow} 0.501u 0)
-RTGB tgb_src tgb 1k
-
-* The first reset holds every counter from power-up, so the operating point
-* finds each counter at the flush level instead of floating.
-
-* row 0, reset until 80 ns, read at 23 us
-VRS0 rs0_src 0 PWL(0 0 23u 0 23.001u {vrow})
-RRS0 rs0_src rs_0 1k
-VRST0 rst0_src 0 PWL(0 {vrow} 0.08u {vrow} 0.081u 0
-+ 23.42u 0 23.421u {vrow} 23.5u {vrow} 23.501u 0)
-RRST0 rst0_src rst_0 1k
-VVRST0 vrst0_src 0 PWL(0 0.4 0.02u 0.4 0.021u {vrow}
-+ 23.42u {vrow} 23.421u 0.4 23.44u 0.4 23.441u {vrow})
-RVRST0 vrst0_src vrst_0 1k
-
-* row 1, reset until 80 ns
-VRS1 rs_1 0 0
-VRST1 rst1_src 0 PWL(0 {vrow} 0.08u {vrow} 0.081u 0)
-RRST1 rst1_src rst_1 1k
-VVRST1 vrst1_src 0 PWL(0 0.4 0.02u 0.4 0.021u {vrow})
-RVRST1 vrst1_src vrst_1 1k
+.csparam slot_time={tslot}
+.csparam first_time={tfirst}
+.csparam open_time={topen}
+.csparam read_time={tread}
+.csparam deselect_time={tdeselect}
+.csparam signal_time={tsignal}
+.csparam reset_time={trst}
+.csparam reference_time={treference}
+.csparam event_count={nevents}
+.csparam row_rail={vrow}
+.csparam sigma={m6sigma}
+.csparam cp_frequency={fcp}
 
 .control
-save v(xtile.xa0.c) v(xtile.xa0.p) v(xtile.xa0.x) v(anode_a0) v(col_a) v(vs) v(vg)
-tran 1n 24u
-meas tran c_start find v(xtile.xa0.c) at=2.45u
-meas tran c_first find v(xtile.xa0.c) at=3.45u
-meas tran c_end find v(xtile.xa0.c) at=22.45u
-meas tran p_start find v(xtile.xa0.p) at=2.45u
-meas tran vs_start find v(vs) at=2.45u
-meas tran vg_start find v(vg) at=2.45u
-meas tran x_closed find v(xtile.xa0.x) at=0.45u
+save v(c_a0) v(p_a0) v(p_a1) v(p_b0) v(p_b1) v(x_a0) v(anode_a0) v(col_a) v(vs) v(vg)
+
+* Values cross from one analysis plot to the next as variables.
+set slot = "$&slot_time"
+set first = "$&first_time"
+set read = "$&read_time"
+set deselect = "$&deselect_time"
+set signal = "$&signal_time"
+set reference_sample = "$&reference_time"
+set events = "$&event_count"
+let weak = exp(-4.5*sigma)
+let strong = exp(4.5*sigma)
+let reference_current = @i.xbias.ig[dc]
+set weak_factor = "$&weak"
+set strong_factor = "$&strong"
+set bias_current = "$&reference_current"
+
+* ------------------------------------------------------------------------------
+* C_P of each pixel
+* ------------------------------------------------------------------------------
+
+* The gate is open and every anode low, so X and P form one node. An AC
+* current into P gives C_P = Im(1/v)/w. The counters stay at the flush level
+* of the power-up reset, which gives the operating point a firm C.
+alter vtg dc = $&row_rail
+alter vtgb dc = 0
+foreach pixel a0 a1 b0 b1
+  alter icp$pixel acmag = 1
+  ac lin 1 $&cp_frequency $&cp_frequency
+  let cp_ff = imag(1/v(p_$pixel))/(2*pi*real(frequency))*1e15
+  set cp_$pixel = "$&cp_ff"
+  alter icp$pixel acmag = 0
+end
+compose cp_values values $cp_a0 $cp_a1 $cp_b0 $cp_b1
+let cp_spread_pct = (vecmax(cp_values) - vecmin(cp_values))/mean(cp_values)*100
+echo "cp_a0_ff = $cp_a0"
+echo "cp_a1_ff = $cp_a1"
+echo "cp_b0_ff = $cp_b0"
+echo "cp_b1_ff = $cp_b1"
+echo "cp_spread_pct = $&cp_spread_pct"
+reset
+
+* ------------------------------------------------------------------------------
+* Twenty events at nominal M6
+* ------------------------------------------------------------------------------
+
+let stop = read_time + 1u
+tran 1n $&stop
+
+let before_first = $first - 50n
+let after_first = $first + 950n
+let after_last = $first + ($events - 1)*1u + 950n
+let gate_closed = open_time - 50n
+let before_select = $read - 10n
+let signal_sample = $read + signal_time
+let before_reset = $read + reset_time - 1n
+let reset_sample = $read + reference_time
+meas tran c_start find v(c_a0) at=$&before_first
+meas tran c_first find v(c_a0) at=$&after_first
+meas tran c_end find v(c_a0) at=$&after_last
+meas tran p_start find v(p_a0) at=$&before_first
+meas tran vs_start find v(vs) at=$&before_first
+meas tran vg_start find v(vg) at=$&before_first
+meas tran x_closed find v(x_a0) at=$&gate_closed
 meas tran dwell trig v(anode_a0) val=1 rise=1 targ v(anode_a0) val=1 fall=1
-meas tran col_sig find v(col_a) at=23.4u
-meas tran col_rst find v(col_a) at=23.85u
-meas tran col_late find v(col_a) at=23.419u
-let step_mv = (c_start - c_end)/20*1000
+meas tran c_unselected find v(c_a0) at=$&before_select
+meas tran c_signal find v(c_a0) at=$&signal_sample
+meas tran col_sig find v(col_a) at=$&signal_sample
+meas tran col_late find v(col_a) at=$&before_reset
+meas tran col_rst find v(col_a) at=$&reset_sample
+
+let step_mv = (c_start - c_end)/$events*1000
 let first_step_mv = (c_start - c_first)*1000
-let reset_v = c_start
-let end_v = c_end
 let p_offset_mv = (p_start - vs_start)*1000
 let dwell_ns = dwell*1e9
 let col_settle_uv = abs(col_late - col_sig)*1e6
+let selection_step_mv = (c_unselected - c_signal)*1000
 echo "step_mv = $&step_mv"
 echo "first_step_mv = $&first_step_mv"
-echo "reset_v = $&reset_v"
-echo "end_v = $&end_v"
+echo "reset_v = $&c_start"
+echo "end_v = $&c_end"
 echo "p_offset_mv = $&p_offset_mv"
 echo "x_closed_v = $&x_closed"
 echo "vg_v = $&vg_start"
@@ -99,18 +133,86 @@ echo "dwell_ns = $&dwell_ns"
 echo "col_signal_v = $&col_sig"
 echo "col_reset_v = $&col_rst"
 echo "col_settle_uv = $&col_settle_uv"
+echo "selection_step_mv = $&selection_step_mv"
 set step_nominal = "$&step_mv"
+set first_nominal = "$&first_step_mv"
 
-* first event with M6 at -3 sigma
-* The VG reference drops to 0.46 of nominal, the current of an M6 drawn
-* 3 sigma weak against its replica, and only the first event is simulated.
-alter @i.xbias.ig[dc] = 23n
-tran 1n 3.6u
-meas tran weak_start find v(xtile.xa0.c) at=2.45u
-meas tran weak_first find v(xtile.xa0.c) at=3.45u
+* ------------------------------------------------------------------------------
+* First and second events with M6 4.5 sigma weak
+* ------------------------------------------------------------------------------
+
+* The VG reference drops by the current ratio of an M6 drawn 4.5 sigma weak
+* against its replica, about the tail of a QVGA array.
+alter @i.xbias.ig[dc] = $bias_current*$weak_factor
+let stop = $first + 2u
+tran 1n $&stop
+let before_first = $first - 50n
+let after_first = $first + 950n
+let after_second = $first + 1950n
+meas tran weak_start find v(c_a0) at=$&before_first
+meas tran weak_first find v(c_a0) at=$&after_first
+meas tran weak_second find v(c_a0) at=$&after_second
 let weak_first_step_mv = (weak_start - weak_first)*1000
+let weak_second_step_mv = (weak_first - weak_second)*1000
 let first_step_ratio = weak_first_step_mv/$step_nominal
+let second_step_ratio = weak_second_step_mv/$step_nominal
 echo "weak_first_step_mv = $&weak_first_step_mv"
+echo "weak_second_step_mv = $&weak_second_step_mv"
 echo "first_step_ratio = $&first_step_ratio"
+echo "second_step_ratio = $&second_step_ratio"
+
+* ------------------------------------------------------------------------------
+* First event with M6 4.5 sigma strong
+* ------------------------------------------------------------------------------
+
+* The step grows with M6's current by the charge that M6 draws through M5
+* during the anode dwell. Against the nominal first step, that gives the
+* share of the strong step that M6 carries.
+alter @i.xbias.ig[dc] = $bias_current*$strong_factor
+let stop = $first + 1u
+tran 1n $&stop
+let before_first = $first - 50n
+let after_first = $first + 950n
+meas tran strong_start find v(c_a0) at=$&before_first
+meas tran strong_first find v(c_a0) at=$&after_first
+let strong_first_step_mv = (strong_start - strong_first)*1000
+let dwell_share = (strong_first_step_mv - $first_nominal)/strong_first_step_mv
+let dwell_share_pct = dwell_share*$strong_factor/($strong_factor - 1)*100
+echo "strong_first_step_mv = $&strong_first_step_mv"
+echo "dwell_share_pct = $&dwell_share_pct"
+alter @i.xbias.ig[dc] = $bias_current
+
+* ------------------------------------------------------------------------------
+* Zero-event offset after a short and a long frame
+* ------------------------------------------------------------------------------
+
+* The gate stays closed and no event comes. Row 0 is read 2 us and 100 us
+* after its deselection, and the offset is the reset sample less the signal
+* sample in events of the nominal step. Steps of up to 5 ns keep the idle
+* frame short to simulate.
+alterparam topen=1
+alterparam tclose=2
+alterparam tfirst=3
+foreach frame 2u 100u
+  let frame_read = $slot + $deselect + $frame
+  set frame_read = "$&frame_read"
+  alterparam tread=$frame_read
+  reset
+  let stop = $frame_read + 1u
+  tran 1n $&stop 0 5n
+  let signal_sample = $frame_read + $signal
+  let reset_sample = $frame_read + $reference_sample
+  meas tran frame_signal find v(c_a0) at=$&signal_sample
+  meas tran frame_reset find v(c_a0) at=$&reset_sample
+  let frame_offset = (frame_reset - frame_signal)*1000/$step_nominal
+  set offset_$frame = "$&frame_offset"
+end
+let offset_short_events = $offset_2u
+let offset_long_events = $offset_100u
+let frame_change_events = abs(offset_long_events - offset_short_events)
+echo "offset_short_events = $&offset_short_events"
+echo "offset_long_events = $&offset_long_events"
+echo "frame_change_events = $&frame_change_events"
+
 .endc
 .end
