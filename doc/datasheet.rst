@@ -32,10 +32,11 @@ section III), carried to sg13_hv devices at 3.3 V. Four things changed.
 2. M3 holds X near VDD − V_T while the gate is closed, so an event outside
    the gate finds M5 cut off and takes no charge from C_T.
 3. Only the CTA mode is kept, because the switched-current-source mode spreads
-   far more from pixel to pixel. C_T is a cap_cmim of 130 µm² over the
-   devices. M6 runs in weak inversion at about 5 nA, and its gate VG comes
-   from a diode-connected replica whose source sits at V_S, so its current
-   tracks process and temperature.
+   far more from pixel to pixel. C_T is a cap_cmim of 129 µm² (193 fF) over
+   the devices. M6 runs in weak inversion at about 15 nA, and its gate VG
+   comes from ten diode-connected replicas whose sources sit at V_S, so its
+   current tracks process and temperature. That current lets an M6 drawn
+   4.5σ weak, the tail of a QVGA array, still return P to V_S within 1 µs.
 4. The reset is flushed. VRST drops to 0.4 V for the first 20 ns of every
    reset pulse, so each soft reset starts from the same level and leaves no
    lag from the last frame.
@@ -44,16 +45,81 @@ The off-chip ADC of the source design became a column SAR, because the sensor
 hands digital codes to its frame store. The SAR switches two split 5 + 5
 cap_cmim arrays between VREFN = 0 V and VREFP = 0.25 V, with the top three
 MSB bits thermometer-coded. A StrongARM comparator decides each bit, and a
-SystemVerilog control runs the conversion in 12 clocks of 16 MHz.
+SystemVerilog control runs the conversion in 12 clocks of 16 MHz. The
+comparator integrates on 170 fF a side with about 18 µA a side, which keeps
+its input-referred noise estimate under 100 µV at every corner.
 
-2 Operation
+2 Layout
+========
+
+The 2×2 pixel tile is drawn by ``layout/filcount_tile.tcl``, a Magic script
+that places the kit's sg13_hv_nmos, cap_cmim and via generators and writes
+every wire itself. ``make layout`` builds it under ``build/layout/`` and
+``make picture`` draws the figure below from that build. The pixel pitch is
+13 µm in both directions, so the tile is 26 µm square. Column b is column a
+mirrored and row 1 is row 0 moved up one pitch, so every X and P node has the
+same shape and the same neighbours. The column lines run through the tile on
+Metal2, the row and global lines run across it on Metal3, and Metal4 straps
+join the two rows of each global line. C_T's Metal5 plate is ground and
+covers the devices, and its top plate C reaches M4 and M7 through a Metal5
+island. X and P are short Metal1 wires, and a VS guard runs beside X and over
+P.
+
+.. figure:: filcount_tile.png
+   :width: 60 %
+
+   The 2×2 tile, drawn by ``make picture`` from the layout that
+   ``make layout`` builds.
+
+The tile passes the kit's DRC with no error and matches its schematic in LVS
+in ``signoff run signoff/tile.toml``, which also holds the step of the
+extracted tile alone inside 6 to 12 mV at every corner.
+
+C_P is read in the step bench as the capacitance of the joined X and P node
+of each pixel, with the gate open and the anode low, from an AC current into
+P at 500 MHz. The schematic column below comes from that bench at tt on the
+tile schematic as it stood before drawing, with an estimated wiring load of
+0.15 fF on X and 0.15 fF on P. The extracted column comes from the same bench
+at tt on the extracted tile. Both include M6's channel at 15 nA, which adds
+about 0.15 fF with P at V_S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel
+     - Schematic with estimated wiring, tt
+     - Extracted tile, tt
+   * - a0 and b0
+     - 2.501 fF
+     - 2.497 fF
+   * - a1 and b1
+     - 2.501 fF
+     - 2.492 fF
+
+The extracted wiring adds 0.36 fF on X and 0.20 fF on P in each pixel, and
+the four values lie within 0.21 % of each other. The column segment is
+2.0 fF a row, which the bench's load of the unselected rows now uses.
+
+V_S stays at its design value of 0.2 V. On the extracted tile the step is
+6.81 mV at ss_cold and 9.90 mV at ff_hot (``signoff sim signoff/tile.toml
+step`` at each corner), which keeps more than 10 % from both ends of the 6 to
+12 mV window, so no other value was needed.
+
+3 Operation
 ===========
 
 Row lines and phases swing from ground to min(VDD, 3.3 V), so no hv gate sees
-more than 3.3 V. Counting is exact from 2 µs after the gate opens. The charge
-that M3 left on X lifts P when TG rises, and M6 needs up to 1.6 µs to bring
-it back in a pixel whose M6 is 3σ weak. Events in one pixel must lie at least
-1 µs apart.
+more than 3.3 V. Each pixel's exposure starts at the reset of its own read
+slot, which is taken with the row selected. Selecting a row lowers C by
+about 6.5 to 6.7 mV at tt, as M7's channel forms from C, and deselecting it gives
+that charge back, so a reset taken with the row selected leaves no offset in
+the next read. While the row is unselected, M7 slowly charges its floating
+source and C rises by about 0.25 mV a decade of time, which the next
+selection undoes.
+
+Counting is exact from 2 µs after the gate opens. The charge that M3 left on
+X lifts P when TG rises, and M6 brings it back within that time even when it
+is drawn 4.5σ weak. Events in one pixel must lie at least 1 µs apart.
 
 One row is read and converted in 2 µs, with the timing below.
 
@@ -66,8 +132,9 @@ One row is read and converted in 2 µs, with the timing below.
      - RS high, column settles to the signal level, PHS and PHR closed
    * - 400 ns
      - PHS opens
-   * - 420 to 500 ns
-     - RST pulse, VRST at 0.4 V for its first 20 ns
+   * - 420 to 830 ns
+     - RST pulse, VRST at 0.4 V for its first 20 ns, held until the
+       column has settled
    * - 850 ns
      - PHR opens
    * - 870 to 1620 ns
@@ -76,9 +143,12 @@ One row is read and converted in 2 µs, with the timing below.
      - code registered, RS low
 
 A zero difference gives code 512, and each event raises the code by about
-6.6 codes at the typical corner.
+6.6 codes at the typical corner. RST is held for 410 ns because the column's
+rise after the flush kicks C upward through M7's gate-source capacitance,
+and the soft reset works that kick off only slowly. A shorter hold leaves
+part of the signal in the reset level.
 
-3 Ports
+4 Ports
 =======
 
 The subcircuit ports are listed below in order.
@@ -108,7 +178,7 @@ The subcircuit ports are listed below in order.
      - clk reset_n start comparator dac_p[13:0] dac_n[13:0]
        comparator_enable done code[9:0]
 
-4 Results
+5 Results
 =========
 
 The README's table of results holds every figure with the run that made it.

@@ -135,3 +135,66 @@ is 124 µV at tt and 126 µV at ss_hot, inside its 130 µV budget, but 160 µV a
 ff_hot, where its integration window shortens to 3.1 ns. The total estimate
 still stays at or below 0.106 event at every corner, which meets the binding
 row and misses the 0.10 stretch row at ss_hot.
+
+3 Review of the column on transistors
+=====================================
+
+The column as first built was reviewed by reading its netlists and the
+waveforms of the count and step benches at tt, ss_cold and ff_hot, and by
+running each block's short bench at eight crossed corners. Its findings are
+listed below with the fix and the run that covers each. The figures are
+those of ``signoff run signoff/filcount.toml`` on the extracted tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 14
+     - Selecting a row lowered C by 7.6 to 10.4 mV, because m7s floats while
+       the row is unselected and M7's channel forms from C at selection. The
+       decks reset every counter at power-up with the rows unselected, so
+       the drop stayed in the CDS difference as about one event (zero-event
+       code 517 at tt and 520 at ss_cold).
+     - serious
+     - Every exposure starts at the reset of the pixel's own read slot, taken
+       with the row selected, as in the rolling readout. The charge that M7's
+       channel returns to C at deselection balances what it takes at the next
+       selection. The slow rise of an idle counter has the same cause and is
+       undone at selection.
+     - rows zero_offset (count, at most 0.25 event) and frame_offset (step,
+       change between a 2 µs and a 100 µs frame, at most 0.05 event)
+   * - 15
+     - The reset level after 40 events stood 2.9 mV (0.36 event) above that
+       after 0 at tt, because RST fell at 500 ns while the column still rose,
+       and C followed the column through M7's gate-source capacitance.
+     - moderate
+     - RST is held until 830 ns, 20 ns before PHR opens. The column's rise
+       after the flush kicks C upward, and the soft reset works the kick off
+       only slowly, so a longer hold leaves less of the signal in the reset
+       level.
+     - row reset_level (count, at most 0.05 event)
+   * - 16
+     - The comparator's noise estimate was 160 µV at ff_hot against its
+       130 µV budget, and the read-noise stretch row missed at ss_hot
+       (0.106 event).
+     - moderate
+     - The integration capacitors grew from 86 fF to 170 fF, the tail to about
+       18 µA a side and the pair to 18 µm, so the window keeps its length and
+       the noise falls.
+     - rows read_noise_stretch, comparator_decision and comparator_sign
+   * - 17
+     - Under 30 mismatch samples the first step after the gate opened fell to
+       0.18 to 0.92 of the mean in 7 samples, because each sample's M6 draw
+       added to the bench's 3σ drop of the VG reference. A QVGA array reaches
+       about 4.3σ.
+     - serious
+     - The VG reference is 15 nA a unit, and its replica's ten units are
+       separate instances. M6's spread was measured against its replica.
+     - rows discharge_spread (σ of ln I at most 0.30, 30 samples),
+       first_event and second_event (M6 4.5σ weak, at least 0.97 of the mean
+       step) and dwell_share (M6 4.5σ strong, at most 5 % of the step)

@@ -107,3 +107,62 @@ precision is now 100 ps, longer than those rejections.
 
 The comparator deck stopped with "timestep too small" at a clock edge near
 1.93 µs with a 0.1 ns step. Its step is now 0.05 ns.
+
+1.12 Counter capacitor did not fit the pitch
+--------------------------------------------
+
+The first tile drawing kept the square 11.4 µm cap_cmim of the schematic. Its
+Metal5 plate must reach 0.6 µm past the MIM, and the top plate reaches the
+devices only through a Metal5 island that needs a clear band of 2.35 µm
+beside the capacitor, so the square did not fit a 13 µm pitch. Column b is
+now drawn mirrored, so that the islands of both columns share one band, and
+the capacitor is 12.1 µm by 10.65 µm (193.3 fF, 0.9 % under the plan).
+
+1.13 Extracted step below 6 mV at ss_cold
+-----------------------------------------
+
+The first extracted tile gave a step of 5.85 mV at ss_cold. Its C_P fell
+short of the schematic estimate, because the device model leaves the outer
+fringe of each gate to extraction and Magic extracted little of it there. A
+VS guard now runs beside X and over P, which adds capacitance to an AC ground
+and halves the coupling from the anode to X. The step on the extracted tile
+is 6.81 mV at ss_cold and 9.90 mV at ff_hot.
+
+1.14 Comparator too slow with larger integration capacitors
+-----------------------------------------------------------
+
+Doubling the integration capacitors alone brought the comparator's noise
+estimate under its budget but stretched the decision at 0.2 mV to 26 ns at
+ss_hot, past its 25 ns row. The tail was widened to carry about 18 µA a side,
+which brings the integration window back near its old length, and the pair
+was widened to 18 µm for gm. The decision now takes 17.0 ns at ss_hot.
+
+1.15 Inverted comparator voided its bench
+-----------------------------------------
+
+With the comparator's outputs crossed, the comparator deck's offset measure
+waited for a rising flip of outp that never came. A failed measure voids a
+run, and a run that stops is no catch for a planted fault. The measure now
+takes the first crossing in either direction, which gives the same figures
+for a correct comparator.
+
+1.16 First step short with a weak discharge device
+--------------------------------------------------
+
+With the VG reference at 5 nA a unit, an M6 drawn 4.5σ weak gave a first
+step of only 0.29 of the mean, because P had not returned to V_S since the
+gate opened. The reference is now 15 nA a unit. At 4.5σ weak the first and
+second events give 0.99 of the mean step, and at 4.5σ strong M6 takes less
+than 3.1 % of the step during the anode dwell.
+
+1.17 Count bench stops at ss_cold
+---------------------------------
+
+With the enlarged comparator and the extracted tile, the count bench stops at
+ss_cold with "timestep too small" 56.0 µs into the run, during the conversion
+of row 1, and gives no figure there. It runs to the end at tt, ss_hot and
+ff_hot and at the three 3.63 V crossings. The same deck with the earlier
+comparator runs to the end at ss_cold (5.40 LSB per event). A first attempt
+with a 1 ns maximum step, in place of 2 ns, was still running when this was
+written. The count rows that are judged at every corner stay listed as
+pending until the bench runs at ss_cold.
