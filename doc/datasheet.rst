@@ -182,6 +182,172 @@ The subcircuit ports are listed below in order.
 =========
 
 The README's table of results holds every figure with the run that made it.
-All figures so far come from the schematic, with the wiring of the pixel, the
-column and the CDAC written in as estimated kit cparasitic loads. No block is
-drawn yet, so no figure comes from an extracted layout.
+The step, noise, droop and count figures come from
+``signoff run signoff/filcount.toml`` with the pixel tile extracted from its
+drawn layout, and the column source, CDS sampler, CDAC and comparator from
+their schematics. The count bench stops with "timestep too small" at ss_cold,
+so the count rows judged at every corner have no figure there yet and are
+listed as pending.
+
+6 Crossed corners
+=================
+
+Each block's short bench ran once at eight crossings of the specification's
+ranges, outside CI, through ``make crossed`` on the design as signed off here,
+with the extracted tile. The crossings are given below. The low supply is
+2.97 V and 1.08 V, the high supply 3.63 V and 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_low_hot
+     - ff
+     - low
+     - 70 °C
+     - bcs
+   * - ss_high_cold
+     - ss
+     - high
+     - −20 °C
+     - wcs
+   * - ff_wcs_hot
+     - ff
+     - high
+     - 70 °C
+     - wcs
+   * - ss_bcs_cold
+     - ss
+     - low
+     - −20 °C
+     - bcs
+   * - tt_low
+     - tt
+     - low
+     - 27 °C
+     - typical
+   * - tt_high
+     - tt
+     - high
+     - 27 °C
+     - typical
+   * - sf_cold
+     - sf
+     - nominal
+     - −20 °C
+     - typical
+   * - fs_hot
+     - fs
+     - nominal
+     - 70 °C
+     - typical
+
+The main figures at each crossing are given below. Every row that the step,
+droop, noise, cdac and comparator benches serve was met at every crossing,
+and so was every count row at the three high-supply crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Step (mV)
+     - Second event, M6 4.5σ weak
+     - Read noise (event rms)
+     - Comparator decision (ns)
+     - CDAC major step (LSB)
+     - Droop (event)
+   * - ff_low_hot
+     - 9.87
+     - 0.993
+     - 0.071
+     - 8.3
+     - 0.0074
+     - 0.032
+   * - ss_high_cold
+     - 6.95
+     - 0.994
+     - 0.078
+     - 12.3
+     - 0.0080
+     - 0.043
+   * - ff_wcs_hot
+     - 8.25
+     - 0.992
+     - 0.078
+     - 8.3
+     - 0.0084
+     - 0.036
+   * - ss_bcs_cold
+     - 8.31
+     - 0.994
+     - 0.071
+     - 13.3
+     - 0.0069
+     - 0.038
+   * - tt_low
+     - 8.21
+     - 0.993
+     - 0.076
+     - 11.3
+     - 0.0077
+     - 0.037
+   * - tt_high
+     - 8.31
+     - 0.993
+     - 0.073
+     - 9.3
+     - 0.0077
+     - 0.041
+   * - sf_cold
+     - 7.89
+     - 0.994
+     - 0.071
+     - 10.3
+     - 0.0076
+     - 0.041
+   * - fs_hot
+     - 8.75
+     - 0.993
+     - 0.075
+     - 9.9
+     - 0.0078
+     - 0.038
+
+The count bench ran at the three crossings with the 3.63 V supply, where the
+largest hv gate-source voltage had not been measured before. Its figures are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - LSB per event
+     - INL (event)
+     - Reset level difference (event)
+     - Largest hv gate-source voltage
+     - Power
+   * - ss_high_cold
+     - 5.56
+     - 0.072
+     - 0.029
+     - 3.10 V
+     - 25.4 µW
+   * - ff_wcs_hot
+     - 6.60
+     - 0.000
+     - 0.042
+     - 3.10 V
+     - 26.4 µW
+   * - tt_high
+     - 6.63
+     - 0.060
+     - 0.034
+     - 3.10 V
+     - 25.5 µW
+
+No crossing stopped a block or missed a row, so none became a row of its own.
+The ss_cold corner, which is not a crossing, is where the count bench stops.

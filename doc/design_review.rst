@@ -143,7 +143,8 @@ The column as first built was reviewed by reading its netlists and the
 waveforms of the count and step benches at tt, ss_cold and ff_hot, and by
 running each block's short bench at eight crossed corners. Its findings are
 listed below with the fix and the run that covers each. The figures are
-those of ``signoff run signoff/filcount.toml`` on the extracted tile.
+those of ``signoff run signoff/filcount.toml`` on the extracted tile, in
+which the count bench gives no figure at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +167,9 @@ those of ``signoff run signoff/filcount.toml`` on the extracted tile.
        channel returns to C at deselection balances what it takes at the next
        selection. The slow rise of an idle counter has the same cause and is
        undone at selection.
-     - rows zero_offset (count, at most 0.25 event) and frame_offset (step,
-       change between a 2 µs and a 100 µs frame, at most 0.05 event)
+     - rows zero_offset (count, at most 0.25 event, 0.020 event at tt) and
+       frame_offset (step, change between a 2 µs and a 100 µs frame, at most
+       0.05 event, 0.001 event at ff_hot); zero-event code 511 at tt
    * - 15
      - The reset level after 40 events stood 2.9 mV (0.36 event) above that
        after 0 at tt, because RST fell at 500 ns while the column still rose,
@@ -177,7 +179,7 @@ those of ``signoff run signoff/filcount.toml`` on the extracted tile.
        after the flush kicks C upward, and the soft reset works the kick off
        only slowly, so a longer hold leaves less of the signal in the reset
        level.
-     - row reset_level (count, at most 0.05 event)
+     - row reset_level (count, at most 0.05 event, 0.040 event at ss_hot)
    * - 16
      - The comparator's noise estimate was 160 µV at ff_hot against its
        130 µV budget, and the read-noise stretch row missed at ss_hot
@@ -186,7 +188,8 @@ those of ``signoff run signoff/filcount.toml`` on the extracted tile.
      - The integration capacitors grew from 86 fF to 170 fF, the tail to about
        18 µA a side and the pair to 18 µm, so the window keeps its length and
        the noise falls.
-     - rows read_noise_stretch, comparator_decision and comparator_sign
+     - rows read_noise_stretch (0.092 event at ss_hot), comparator_decision
+       (17.0 ns at ss_hot) and comparator_sign
    * - 17
      - Under 30 mismatch samples the first step after the gate opened fell to
        0.18 to 0.92 of the mean in 7 samples, because each sample's M6 draw
@@ -195,6 +198,7 @@ those of ``signoff run signoff/filcount.toml`` on the extracted tile.
      - serious
      - The VG reference is 15 nA a unit, and its replica's ten units are
        separate instances. M6's spread was measured against its replica.
-     - rows discharge_spread (σ of ln I at most 0.30, 30 samples),
-       first_event and second_event (M6 4.5σ weak, at least 0.97 of the mean
-       step) and dwell_share (M6 4.5σ strong, at most 5 % of the step)
+     - rows discharge_spread (σ of ln I at most 0.30, 0.274 over 30
+       samples), first_event and second_event (M6 4.5σ weak, at least 0.97 of
+       the mean step, 0.990 and 0.992 at ss_hot) and dwell_share (M6 4.5σ
+       strong, at most 5 % of the step, 3.1 % at ss_hot)

@@ -163,6 +163,9 @@ ss_cold with "timestep too small" 56.0 µs into the run, during the conversion
 of row 1, and gives no figure there. It runs to the end at tt, ss_hot and
 ff_hot and at the three 3.63 V crossings. The same deck with the earlier
 comparator runs to the end at ss_cold (5.40 LSB per event). A first attempt
-with a 1 ns maximum step, in place of 2 ns, was still running when this was
-written. The count rows that are judged at every corner stay listed as
-pending until the bench runs at ss_cold.
+with a 1 ns maximum step, in place of 2 ns, also runs to the end at ss_cold
+(5.43 LSB per event, INL 0.074 event, zero-event offset 0.018 event, reset
+level difference 0.029 event), but it took 36 minutes of one core and was
+not run at the other corners, so the deck keeps its 2 ns step for now. The
+count rows that are judged at every corner stay listed as pending until the
+bench runs at ss_cold.

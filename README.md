@@ -17,43 +17,50 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). Every figure comes from the CI run of `signoff run signoff/filcount.toml` on the schematic, whose verdict is SIGNOFF OPEN. No block is drawn yet, so no figure comes from an extracted layout, and the pixel's C_P holds an estimated wiring load.
+The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from `signoff run signoff/filcount.toml`, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Whole column resolves events, typical | ≥ 3 LSB/event | 6.62 LSB/event | tt | count | schematic |
-| Whole column resolves events, every corner | ≥ 3 LSB/event | 5.47 LSB/event | ss_cold | count | schematic |
-| Counting INL at 0 to 40 events, typical | ≤ 0.25 event | 0.060 event | tt | count | schematic |
-| Counting INL at 0 to 40 events, every corner | ≤ 0.35 event | 0.107 event | ss_hot | count | schematic |
-| Row read and converted | ≤ 2 µs | 1.558 µs | every corner | count | schematic |
-| Analogue column power, SAR logic excluded | ≤ 50 µW | 20.9 µW | tt | count | schematic |
-| Counter step at nominal V_S | 6 to 12 mV | 6.90 to 9.79 mV | ss_cold, ff_hot | step | schematic, not yet the extracted tile |
-| Step spread from device mismatch | ≤ 4 % | 1.80 % (30 samples) | tt | step | schematic, not yet the extracted tile |
-| Read noise estimate | ≤ 0.15 event rms | 0.106 event rms | ss_hot | noise | schematic estimate, not yet the extracted tile |
-| Read noise estimate, stretch | ≤ 0.10 event rms | 0.106 event rms, missed | ss_hot | noise | schematic estimate |
-| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.005 event | ss_hot | droop | schematic |
+| Whole column resolves events, typical | ≥ 3 LSB/event | 6.63 LSB/event | tt | count | extracted tile, schematic readout |
+| Whole column resolves events, every corner | ≥ 3 LSB/event | 5.57 LSB/event; not measured at ss_cold, where the bench stops | ss_hot | count | extracted tile, schematic readout |
+| Counting INL at 0 to 40 events, typical | ≤ 0.25 event | 0.060 event | tt | count | extracted tile, schematic readout |
+| Counting INL at 0 to 40 events, every corner | ≤ 0.35 event | 0.075 event; not measured at ss_cold | ff_hot | count | extracted tile, schematic readout |
+| Row read and converted | ≤ 2 µs | 1.558 µs; not measured at ss_cold | tt, ss_hot, ff_hot | count | extracted tile, schematic readout |
+| Analogue column power, SAR logic excluded | ≤ 50 µW | 22.8 µW | tt | count | extracted tile, schematic readout |
+| Counter step at nominal V_S | 6 to 12 mV | 6.87 to 9.99 mV | ss_cold, ff_hot | step | extracted tile |
+| Step spread from device mismatch | ≤ 4 % | 1.69 % (30 samples) | tt | step | extracted tile |
+| Read noise estimate | ≤ 0.15 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
+| Read noise estimate, stretch | ≤ 0.10 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
+| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.039 event | ss_hot | droop | extracted tile |
 | ADC DNL with CDAC mismatch | within ±0.5 LSB | not measured, model not built | | dnl | |
 | Model code at 20 events against the transistors | ≤ 3 % | not measured, model not built | | model | |
 | Resolved Poisson peaks at a mean of 5 events | ≥ 11 | not measured, model not built | | model | |
 | SAR logic bench failures and unknown outputs | 0 | not measured through sign-off | | logic | |
 | SAR flow violations and slack | 0, ≥ 0 ns | not measured, flow not built | | flow | |
 
-The same run prints the figures below. The first two are printed for review, and the last four are rows of the project's own, which the run judges.
+The same run judges the rows of the project's own below, and prints two figures for review.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps | 3.3 V rating | 3.13 V | tt | count |
-| Column at the signal sample of 40 events | above the sink's compliance | 0.57 V | ss_cold | count |
-| First event with M6 at −3σ, share of the mean step | ≥ 0.97 | 0.995 | ss_hot | step |
-| Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 15.3 ns | ss_hot | comparator |
+| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.020 event; not measured at ss_cold | tt | count |
+| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.040 event; not measured at ss_cold | ss_hot | count |
+| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | ff_hot | step |
+| First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.990 | ss_hot | step |
+| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.992 | ss_hot | step |
+| M6's charge during the anode dwell at 4.5σ strong, share of the step | ≤ 5 % | 3.1 % | ss_hot | step |
+| Spread σ of ln I of M6 against its replica | ≤ 0.30 | 0.274 (30 samples) | tt | discharge |
+| Spread of C_P over the four pixels, (max − min)/mean | ≤ 3 % | 0.21 % | tt | step |
+| Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 17.0 ns | ss_hot | comparator |
 | Correct comparator decisions at ±0.2 mV | 6 of 6 | 6 of 6 | every corner | comparator |
 | CDAC step error at the major transitions, no mismatch | ≤ 0.15 LSB | 0.008 LSB | ss_hot | cdac |
+| Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps (review) | 3.3 V rating | 3.10 V | ff_hot | count |
+| Column at the signal sample of 40 events (review) | above the sink's compliance | 0.68 V | ss_hot | count |
 
-Every row that is not met, and every part that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the step bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 
-The project needs `signoff`, the project's sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs `signoff`, the project's sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `make build` draws the pixel tile with Magic under `build/layout/`, and `make picture` draws `doc/filcount_tile.png` from it.
 
 Run the whole column at the typical corner (0, 10, 20, 30 and 40 events through five tiles, the CDS sampler and the SAR):
 
@@ -67,7 +74,9 @@ Pass the tests (the INL measurement, the generated netlists, the SAR testbench a
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make test`, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. A whole CI run took 5 minutes 54 seconds on 8 cores. Its longest part is the count bench, about 6 minutes of one core a corner, with the corners run in parallel.
+`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. @CITIME@ Its longest part is the count bench, about 20 minutes of one core a corner, with the corners run in parallel.
+
+`make crossed` runs each block's short bench once at eight crossed corners of supply, temperature, process and passives, outside CI, in about 50 minutes on 8 cores, and writes its table to `build/crossed/table.rst`.
 
 ## Files
 
@@ -76,9 +85,11 @@ The folders of the project are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, column sink, CDS sampler, CDAC, comparator and the column top |
-| benches/ | ngspice decks (count, step, droop, noise, cdac, comparator), the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
+| benches/ | ngspice decks (count, step, droop, noise, discharge, cdac, comparator), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
 | rtl/ | the SAR control and its self-checking testbench |
-| tools/ | Tcl measurement code and the generators of the CDAC netlist and block decks |
-| tests/ | tests of the measurement code and the cosimulation, with their cases |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws the 2×2 pixel tile |
+| tools/ | Tcl measurement code, the generators of the CDAC netlist and block decks, and the crossed-corner runner |
+| tests/ | tests of the measurement code and the cosimulation with their cases, and the planted faults |
+| signoff/ | the configurations of the column and the drawn tile, the copies of the locked limits and the pending list |
+| corners/ | the crossed-corner configuration, which CI does not run |
 | doc/ | datasheet, design review and design failures |
