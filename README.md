@@ -17,7 +17,7 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from `signoff run signoff/filcount.toml`, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
+The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Pass the tests (the INL measurement, the generated netlists, the SAR testbench a
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. @CITIME@ Its longest part is the count bench, about 20 minutes of one core a corner, with the corners run in parallel.
+`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 34 minutes 26 seconds on 8 cores. Its longest part is the count bench, about 20 minutes of one core a corner, with the corners run in parallel.
 
 `make crossed` runs each block's short bench once at eight crossed corners of supply, temperature, process and passives, outside CI, in about 50 minutes on 8 cores, and writes its table to `build/crossed/table.rst`.
 
