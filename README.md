@@ -17,7 +17,7 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
+The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet and the count bench stops at ss_cold. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
