@@ -2,8 +2,7 @@
 * filcount_sar_logic.spice  Cosimulated SAR control with its bridges
 * ==============================================================================
 * The control runs in Icarus through d_cosim. Inputs switch at vdd_lv/2 and
-* outputs swing from 0 to vdd_lv, with every delay set to 100 ps because
-* XSPICE would otherwise use 1 ns. Each output drives an inverter chain of
+* outputs swing from 0 to vdd_lv. Each output drives an inverter chain of
 * the CDAC, never a capacitor directly.
 
 .subckt filcount_sar_logic clk start reset_n comparator
@@ -12,10 +11,13 @@
 + enable done c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vdd_lv vss
 
 * Input bridges
+* The inputs pass after 1 ns. With 100 ps the count deck stopped with
+* "timestep too small" during a comparator decision at ss_cold, and the
+* logic samples the comparator only at the next clock edge, 31 ns later.
 ainputs [%vd(clk vss) %vd(start vss) %vd(reset_n vss) %vd(comparator vss)]
 + [clk_d start_d reset_n_d comparator_d] filcount_sar_input
 .model filcount_sar_input adc_bridge in_low={vdd_lv/2} in_high={vdd_lv/2}
-+ rise_delay=100p fall_delay=100p
++ rise_delay=1n fall_delay=1n
 
 * Control logic
 * The vvp file holds filcount_sar_cosim; its bits run most significant first.
@@ -26,6 +28,8 @@ acore [clk_d start_d reset_n_d comparator_d]
 .model filcount_sar_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/filcount_sar_cosim.vvp"] delay=100p
 
 * Output bridges
+* Outputs and the logic itself switch after 100 ps, since XSPICE would
+* otherwise use 1 ns.
 aoutputs
 + [dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 + dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d

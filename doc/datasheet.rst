@@ -185,9 +185,7 @@ The README's table of results holds every figure with the run that made it.
 The step, noise, droop and count figures come from
 ``signoff run signoff/filcount.toml`` with the pixel tile extracted from its
 drawn layout, and the column source, CDS sampler, CDAC and comparator from
-their schematics. The count bench stops with "timestep too small" at ss_cold,
-so the count rows judged at every corner have no figure there yet and are
-listed as pending.
+their schematics.
 
 6 Crossed corners
 =================
@@ -350,4 +348,3 @@ given below.
      - 25.5 µW
 
 No crossing stopped a block or missed a row, so none became a row of its own.
-The ss_cold corner, which is not a crossing, is where the count bench stops.

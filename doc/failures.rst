@@ -165,7 +165,23 @@ ff_hot and at the three 3.63 V crossings. The same deck with the earlier
 comparator runs to the end at ss_cold (5.40 LSB per event). A first attempt
 with a 1 ns maximum step, in place of 2 ns, also runs to the end at ss_cold
 (5.43 LSB per event, INL 0.074 event, zero-event offset 0.018 event, reset
-level difference 0.029 event), but it took 36 minutes of one core and was
-not run at the other corners, so the deck keeps its 2 ns step for now. The
-count rows that are judged at every corner stay listed as pending until the
-bench runs at ss_cold.
+level difference 0.029 event), but it took 36 minutes of one core.
+
+The stop comes during a comparator decision. In the last accepted steps the
+latch nodes part (0.84 V and 0.70 V) while the SR latch has not yet moved,
+and the step then collapses to 2.5e-21 s. The same deck
+with 100 Newton iterations a step in place of 10 stops at the same instant,
+so the retries are not an iteration limit. With the integration capacitors
+written as plain capacitors, without the kit's 55 mΩ series resistor of
+cap_cmim, the deck runs past that instant, and so it does with the logic's
+input bridges at 1 ns in place of 100 ps. A 5 ns maximum step with the 1 ns
+bridges stopped the same way at tt during row 1, so the stop is a fragile
+numerical event in the comparator's regeneration, not a fault of the
+circuit. The deck keeps the kit's capacitors and its 2 ns maximum step, and
+the input bridges now pass after 1 ns, which the logic can take because it
+samples the comparator at the next clock edge, 31 ns after the decision.
+The deck then runs to the end at the four corners (5.43 LSB per event at
+ss_cold in the deck that ``signoff sim`` wrote, rerun with the new bridges,
+and 6.63 at tt, 5.57 at ss_hot and 7.97 at ff_hot in single runs of
+``signoff sim signoff/filcount.toml count``) and at the three crossings with
+the 3.63 V supply.
