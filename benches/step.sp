@@ -22,70 +22,22 @@
 .param tread={tfirst+nevents*1u}
 .param tclose={tread+2u}
 
-* sigma of ln(I) of M6 against its replica, held by the discharge_spread row
-.param m6sigma=0.30
-
-* C_P is read well above M6's corner, below 100 MHz, and well below the
-* pole of M2's channel with X, above 1 GHz.
-.param fcp=500meg
-
 .include $ROOT/benches/filcount_fixture.spice
 
-.csparam slot_time={tslot}
 .csparam first_time={tfirst}
 .csparam open_time={topen}
 .csparam read_time={tread}
-.csparam deselect_time={tdeselect}
 .csparam signal_time={tsignal}
 .csparam reset_time={trst}
 .csparam reference_time={treference}
 .csparam event_count={nevents}
-.csparam row_rail={vrow}
-.csparam sigma={m6sigma}
-.csparam cp_frequency={fcp}
 
 .control
-save v(c_a0) v(p_a0) v(p_a1) v(p_b0) v(p_b1) v(x_a0) v(anode_a0) v(col_a) v(vs) v(vg)
+save v(c_a0) v(p_a0) v(x_a0) v(anode_a0) v(col_a) v(vs) v(vg)
 
-* Values cross from one analysis plot to the next as variables.
-set slot = "$&slot_time"
 set first = "$&first_time"
 set read = "$&read_time"
-set deselect = "$&deselect_time"
-set signal = "$&signal_time"
-set reference_sample = "$&reference_time"
 set events = "$&event_count"
-let weak = exp(-4.5*sigma)
-let strong = exp(4.5*sigma)
-let reference_current = @i.xbias.ig[dc]
-set weak_factor = "$&weak"
-set strong_factor = "$&strong"
-set bias_current = "$&reference_current"
-
-* ------------------------------------------------------------------------------
-* C_P of each pixel
-* ------------------------------------------------------------------------------
-
-* The gate is open and every anode low, so X and P form one node. An AC
-* current into P gives C_P = Im(1/v)/w. The counters stay at the flush level
-* of the power-up reset, which gives the operating point a firm C.
-alter vtg dc = $&row_rail
-alter vtgb dc = 0
-foreach pixel a0 a1 b0 b1
-  alter icp$pixel acmag = 1
-  ac lin 1 $&cp_frequency $&cp_frequency
-  let cp_ff = imag(1/v(p_$pixel))/(2*pi*real(frequency))*1e15
-  set cp_$pixel = "$&cp_ff"
-  alter icp$pixel acmag = 0
-end
-compose cp_values values $cp_a0 $cp_a1 $cp_b0 $cp_b1
-let cp_spread_pct = (vecmax(cp_values) - vecmin(cp_values))/mean(cp_values)*100
-echo "cp_a0_ff = $cp_a0"
-echo "cp_a1_ff = $cp_a1"
-echo "cp_b0_ff = $cp_b0"
-echo "cp_b1_ff = $cp_b1"
-echo "cp_spread_pct = $&cp_spread_pct"
-reset
 
 * ------------------------------------------------------------------------------
 * Twenty events at nominal M6
@@ -134,85 +86,6 @@ echo "col_signal_v = $&col_sig"
 echo "col_reset_v = $&col_rst"
 echo "col_settle_uv = $&col_settle_uv"
 echo "selection_step_mv = $&selection_step_mv"
-set step_nominal = "$&step_mv"
-set first_nominal = "$&first_step_mv"
-
-* ------------------------------------------------------------------------------
-* First and second events with M6 4.5 sigma weak
-* ------------------------------------------------------------------------------
-
-* The VG reference drops by the current ratio of an M6 drawn 4.5 sigma weak
-* against its replica, about the tail of a QVGA array.
-alter @i.xbias.ig[dc] = $bias_current*$weak_factor
-let stop = $first + 2u
-tran 1n $&stop
-let before_first = $first - 50n
-let after_first = $first + 950n
-let after_second = $first + 1950n
-meas tran weak_start find v(c_a0) at=$&before_first
-meas tran weak_first find v(c_a0) at=$&after_first
-meas tran weak_second find v(c_a0) at=$&after_second
-let weak_first_step_mv = (weak_start - weak_first)*1000
-let weak_second_step_mv = (weak_first - weak_second)*1000
-let first_step_ratio = weak_first_step_mv/$step_nominal
-let second_step_ratio = weak_second_step_mv/$step_nominal
-echo "weak_first_step_mv = $&weak_first_step_mv"
-echo "weak_second_step_mv = $&weak_second_step_mv"
-echo "first_step_ratio = $&first_step_ratio"
-echo "second_step_ratio = $&second_step_ratio"
-
-* ------------------------------------------------------------------------------
-* First event with M6 4.5 sigma strong
-* ------------------------------------------------------------------------------
-
-* The step grows with M6's current by the charge that M6 draws through M5
-* during the anode dwell. Against the nominal first step, that gives the
-* share of the strong step that M6 carries.
-alter @i.xbias.ig[dc] = $bias_current*$strong_factor
-let stop = $first + 1u
-tran 1n $&stop
-let before_first = $first - 50n
-let after_first = $first + 950n
-meas tran strong_start find v(c_a0) at=$&before_first
-meas tran strong_first find v(c_a0) at=$&after_first
-let strong_first_step_mv = (strong_start - strong_first)*1000
-let dwell_share = (strong_first_step_mv - $first_nominal)/strong_first_step_mv
-let dwell_share_pct = dwell_share*$strong_factor/($strong_factor - 1)*100
-echo "strong_first_step_mv = $&strong_first_step_mv"
-echo "dwell_share_pct = $&dwell_share_pct"
-alter @i.xbias.ig[dc] = $bias_current
-
-* ------------------------------------------------------------------------------
-* Zero-event offset after a short and a long frame
-* ------------------------------------------------------------------------------
-
-* The gate stays closed and no event comes. Row 0 is read 2 us and 100 us
-* after its deselection, and the offset is the reset sample less the signal
-* sample in events of the nominal step. Steps of up to 5 ns keep the idle
-* frame short to simulate.
-alterparam topen=1
-alterparam tclose=2
-alterparam tfirst=3
-foreach frame 2u 100u
-  let frame_read = $slot + $deselect + $frame
-  set frame_read = "$&frame_read"
-  alterparam tread=$frame_read
-  reset
-  let stop = $frame_read + 1u
-  tran 1n $&stop 0 5n
-  let signal_sample = $frame_read + $signal
-  let reset_sample = $frame_read + $reference_sample
-  meas tran frame_signal find v(c_a0) at=$&signal_sample
-  meas tran frame_reset find v(c_a0) at=$&reset_sample
-  let frame_offset = (frame_reset - frame_signal)*1000/$step_nominal
-  set offset_$frame = "$&frame_offset"
-end
-let offset_short_events = $offset_2u
-let offset_long_events = $offset_100u
-let frame_change_events = abs(offset_long_events - offset_short_events)
-echo "offset_short_events = $&offset_short_events"
-echo "offset_long_events = $&offset_long_events"
-echo "frame_change_events = $&frame_change_events"
 
 .endc
 .end

@@ -75,12 +75,12 @@ The tile passes the kit's DRC with no error and matches its schematic in LVS
 in ``signoff run signoff/tile.toml``, which also holds the step of the
 extracted tile alone inside 6 to 12 mV at every corner.
 
-C_P is read in the step bench as the capacitance of the joined X and P node
+C_P is read in the pixel bench as the capacitance of the joined X and P node
 of each pixel, with the gate open and the anode low, from an AC current into
-P at 500 MHz. The schematic column below comes from that bench at tt on the
-tile schematic as it stood before drawing, with an estimated wiring load of
-0.15 fF on X and 0.15 fF on P. The extracted column comes from the same bench
-at tt on the extracted tile. Both include M6's channel at 15 nA, which adds
+P at 500 MHz. The schematic column below comes from the same AC measurement
+at tt on the tile schematic as it stood before drawing, with an estimated
+wiring load of 0.15 fF on X and 0.15 fF on P. The extracted column comes from
+the pixel bench at tt on the extracted tile. Both include M6's channel at 15 nA, which adds
 about 0.15 fF with P at V_S.
 
 .. list-table::

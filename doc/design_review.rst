@@ -124,7 +124,7 @@ is named.
      - moderate
      - Counting is specified from 2 µs after the gate opens, and every bench
        waits that long before its first event.
-     - step bench reruns the first event with the VG reference at 0.46 of
+     - pixel bench reruns the first event with the VG reference at 0.46 of
        nominal (M6 3σ weak) and the project's own row first_event holds that
        step to at least 0.97 of the mean step at every corner
 
@@ -168,7 +168,7 @@ which the count bench gives no figure at ss_cold.
        selection. The slow rise of an idle counter has the same cause and is
        undone at selection.
      - rows zero_offset (count, at most 0.25 event, 0.020 event at tt) and
-       frame_offset (step, change between a 2 µs and a 100 µs frame, at most
+       frame_offset (pixel, change between a 2 µs and a 100 µs frame, at most
        0.05 event, 0.001 event at ff_hot); zero-event code 511 at tt
    * - 15
      - The reset level after 40 events stood 2.9 mV (0.36 event) above that
@@ -199,6 +199,6 @@ which the count bench gives no figure at ss_cold.
      - The VG reference is 15 nA a unit, and its replica's ten units are
        separate instances. M6's spread was measured against its replica.
      - rows discharge_spread (σ of ln I at most 0.30, 0.274 over 30
-       samples), first_event and second_event (M6 4.5σ weak, at least 0.97 of
+       samples), first_event and second_event (pixel, M6 4.5σ weak, at least 0.97 of
        the mean step, 0.990 and 0.992 at ss_hot) and dwell_share (M6 4.5σ
        strong, at most 5 % of the step, 3.1 % at ss_hot)

@@ -106,7 +106,10 @@ precision is now 100 ps, longer than those rejections.
 --------------------------------------------
 
 The comparator deck stopped with "timestep too small" at a clock edge near
-1.93 µs with a 0.1 ns step. Its step is now 0.05 ns.
+1.93 µs with a 0.1 ns step. Its step became 0.05 ns. With the enlarged
+comparator a 0.2 ns maximum step runs at the four corners, and its decisions
+come within 0.2 ns of the 0.05 ns run, so the deck now keeps 0.05 ns points
+with steps of up to 0.2 ns, which takes a third of the time.
 
 1.12 Counter capacitor did not fit the pitch
 --------------------------------------------

@@ -125,9 +125,10 @@ HNR noise_mid 0 VNDR -1k
 
 .save v(hold_p) v(hold_n) v(clk) v(outp) v(outn) v(xcomp.left) v(xcomp.left_drain) i(VDDC) v(noise_out)
 .control
-* A 0.1 ns step stopped with a timestep too small at a clock edge, so the
-* step is 0.05 ns.
-tran 0.05n 2840n
+* Points come every 0.05 ns and steps are at most 0.2 ns. The earlier
+* comparator stopped at a clock edge with a 0.1 ns step, and the present one
+* decides within 0.2 ns of a 0.05 ns run at every corner.
+tran 0.05n 2840n 0 0.2n
 let vdiff = v(hold_p) - v(hold_n)
 * Sampled differences
 meas tran vpos find vdiff at=900n

@@ -11,7 +11,7 @@ set signoff  [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 # Crossings and benches
 set crossings {ff_low_hot ss_high_cold ff_wcs_hot ss_bcs_cold tt_low tt_high sf_cold fs_hot}
 set high_supply {ss_high_cold ff_wcs_hot tt_high}
-set benches {step droop noise cdac comparator}
+set benches {step pixel droop noise cdac comparator}
 
 # Runs, longest first
 set queue {}
