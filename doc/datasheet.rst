@@ -316,8 +316,10 @@ and so was every count row at the three high-supply crossings.
      - 0.038
 
 The count bench ran at the three crossings with the 3.63 V supply, where the
-largest hv gate-source voltage had not been measured before. Its figures are
-given below.
+largest hv gate-source voltage had not been measured before. It ran there
+again after the logic's input bridges changed to 1 ns
+(``signoff sim corners/crossed.toml count``) and gave the same figures, which
+are given below.
 
 .. list-table::
    :header-rows: 1
