@@ -95,13 +95,13 @@ module filcount_converter #(
 
     function automatic int element_index(input string name);
         int k;
-        case (name)
-            "bridge":    return BRIDGE;
-            "dummy":     return DUMMY;
-            "parasitic": return PARASITIC;
-            "top":       return TOP;
-            "load":      return LOAD;
-        endcase
+        // Icarus 13 compares a string with case labels as bit vectors, so
+        // the names are compared one by one.
+        if (name == "bridge")    return BRIDGE;
+        if (name == "dummy")     return DUMMY;
+        if (name == "parasitic") return PARASITIC;
+        if (name == "top")       return TOP;
+        if (name == "load")      return LOAD;
         for (k = 0; k < 14; k++)
             if (name == $sformatf("d%0d", k))
                 return k;
