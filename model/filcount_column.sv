@@ -6,10 +6,12 @@
 //     dV_C(k) = step0 (1 - k / n_sat)     for the k-th event, k from 0,
 // so n events lower C by
 //     drop(n) = step0 (n - n (n - 1) / (2 n_sat)).
-// A 60-event step run of the extracted tile falls by about 1 % from the first
-// step to the last, and over that range a straight line and an exponential
-// differ by less than the run's own scatter. The straight line is kept
-// because its sum has a closed form.
+// In a 60-event run of the extracted tile at tt the step falls by about 1 %
+// from the first events to the last. Fitted to the 61 levels, this straight
+// line leaves 17 uV rms and an exponential step, step0 r^k, leaves 18 uV,
+// both mostly from the first few events after the gate opens. The straight
+// line is kept because it fits as well and its sum is a parabola that a
+// linear least-squares fit finds without iteration.
 //
 // The CDS sampler takes the signal and then the reset level of the row
 // through the pixel follower, so the hold nodes part by
