@@ -76,9 +76,10 @@ module filcount_converter #(
     // Capacitances
     // --------------------------------------------------------------------------
 
-    // Nominal typical values: units of 48.96 fF and 24.64 fF, the bridge and
-    // wiring of the CDAC netlist, and a load of C_S and 20 fF of comparator
-    // input and clamp, which gives the 0.325 mV LSB of the typical corner.
+    // The nominal typical values are the units of 48.96 fF and 24.64 fF, the
+    // bridge and wiring of the CDAC netlist, and a load of C_S with 20 fF of
+    // comparator input and clamp, which gives the 0.325 mV LSB of the
+    // typical corner.
     task automatic nominal();
         real units [0:13];
         units = '{1, 2, 4, 8, 16, 1, 2, 4, 4, 4, 4, 4, 4, 4};
