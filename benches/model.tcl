@@ -163,7 +163,11 @@ proc simulate {name} {
     set log [file join $work $name.log]
     set env(PDK) ihp-sg13g2
     set started [clock seconds]
+    # ngspice reads the start-up file of the folder that it runs in.
+    set here [pwd]
+    cd $work
     set status [catch {exec ngspice -b $deck <@stdin >$log 2>@1} message]
+    cd $here
     set seconds [expr {[clock seconds] - $started}]
     if {$status} {
         fail "$name: ngspice stopped ($message), see $log"
