@@ -18,7 +18,14 @@ export ABC_CLOCK_PERIOD_IN_PS = 62500
 
 # Floorplan and placement
 export CORE_UTILIZATION = 30
+export MAKE_TRACKS      = $(FILCOUNT_FLOW)/tracks.tcl
 export PLACE_DENSITY    = 0.60
+
+# Pins
+# On the east and west edges the ring's via stacks to every Metal1 rail leave
+# Metal3 pins little room, which cost the router many iterations on the
+# clock pin, so the pins go on the north and south edges only.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Timing corners
 export CORNERS           = slow fast
