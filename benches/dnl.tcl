@@ -24,12 +24,6 @@ set reference_ff  200
 set swing         0.25
 set resolution    256
 
-# The column model's converter once it lands, else the stand-in.
-set converter [file join $root model filcount_converter.sv]
-if {![file exists $converter]} {
-    set converter [file join $root benches filcount_converter_standin.sv]
-}
-
 proc fail {message} {
     puts stderr "dnl: $message"
     exit 1
@@ -180,21 +174,11 @@ if {[catch {
 # Converter in Icarus
 # ------------------------------------------------------------------------------
 
-set program [file join $folder converter.vvp]
-set levels_file [file join $folder levels.txt]
-puts stderr "dnl: converter $converter"
+puts stderr "dnl: converter [dnl::converter $root]"
 if {[catch {
-    exec iverilog -g2012 -o $program -DCDAC_FILE="$cdac_file" \
-        [file join $root model filcount_converter_tb.sv] $converter \
-        [file join $root rtl filcount_sar.sv] >& [file join $folder iverilog.log]
+    set levels_file [dnl::run_converter $root $cdac_file $folder $resolution]
 } message]} {
-    fail "iverilog failed, see [file join $folder iverilog.log]"
-}
-if {[catch {
-    exec vvp -n $program +levels=$levels_file +resolution=$resolution \
-        >& [file join $folder converter.log]
-} message]} {
-    fail "the converter run failed, see [file join $folder converter.log]"
+    fail $message
 }
 
 # ------------------------------------------------------------------------------

@@ -258,3 +258,38 @@ proc dnl::measure {levels} {
     return [dict create dnl_lsb [expr {abs($worst)}] worst $worst \
                 worst_code $worst_code lsb_v $mean values $values]
 }
+
+# ------------------------------------------------------------------------------
+# Transition levels from the converter in Icarus
+# ------------------------------------------------------------------------------
+
+# The column model's converter once it lands, else the stand-in.
+proc dnl::converter {root} {
+    set model [file join $root model filcount_converter.sv]
+    if {[file exists $model]} {
+        return $model
+    }
+    return [file join $root benches filcount_converter_standin.sv]
+}
+
+# Compiles the driver for one CDAC file and writes levels.txt in folder.
+proc dnl::run_converter {root cdac_file folder resolution} {
+    set program [file join $folder converter.vvp]
+    set levels [file join $folder levels.txt]
+    set compile_log [file join $folder iverilog.log]
+    set run_log [file join $folder converter.log]
+    file delete -force $program $levels
+    if {[catch {
+        exec iverilog -g2012 -o $program -DCDAC_FILE="[file normalize $cdac_file]" \
+            [file join $root model filcount_converter_tb.sv] [dnl::converter $root] \
+            [file join $root rtl filcount_sar.sv] >& $compile_log
+    }]} {
+        error "dnl: iverilog failed, see $compile_log"
+    }
+    if {[catch {
+        exec vvp -n $program +levels=$levels +resolution=$resolution >& $run_log
+    }]} {
+        error "dnl: the converter run failed, see $run_log"
+    }
+    return $levels
+}
