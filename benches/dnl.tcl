@@ -17,11 +17,13 @@ source [file join $root tools dnl.tcl]
 
 # Time in ns. Each slot raises one control, or one reference, for half the
 # slot. The ideal reference capacitors on both nodes give the absolute scale.
-set first_slot_ns 300
-set slot_ns       100
+# Slots of 40 ns gave the capacitances of 100 ns slots within 0.03 aF.
+set first_slot_ns 100
+set slot_ns       40
 set sample_step_ns 0.5
 set reference_ff  200
 set swing         0.25
+set vrefn_step    0.05
 set resolution    256
 
 proc fail {message} {
@@ -50,7 +52,7 @@ proc slot_source {name node slot high} {
 }
 
 proc deck {header netlist} {
-    global first_slot_ns slot_ns sample_step_ns reference_ff swing
+    global first_slot_ns slot_ns sample_step_ns reference_ff swing vrefn_step
     set slots $::dnl::slots
     set lines [list "dnl weight deck" \
         "* Both CDACs with floating hold nodes, one element switched at a time." \
@@ -62,11 +64,10 @@ proc deck {header netlist} {
         "VDDL vdd_lv 0 {vdd_lv}" \
         "VCM vcm 0 0.55" \
         "VRP vrefp 0 $swing" \
-        "VRN vrefn 0 0" \
         "" \
-        "* Clamps open at 150 ns" \
+        "* Clamps open at 50 ns" \
         "* An ideal switch clamps each hold node, so no charge is injected there." \
-        "VCLAMP clamp 0 PWL(0 {vdd} 150n {vdd} 151n 0)" \
+        "VCLAMP clamp 0 PWL(0 {vdd} 50n {vdd} 51n 0)" \
         "SHP hold_p vcm clamp 0 holdclamp" \
         "SHN hold_n vcm clamp 0 holdclamp" \
         ".model holdclamp sw vt=1 vh=0.1 ron=100 roff=1e18" \
@@ -83,12 +84,13 @@ proc deck {header netlist} {
         "CRLP xcdacp.lsbside reflsb ${reference_ff}f" \
         "CRLN xcdacn.lsbside reflsb ${reference_ff}f" \
         "" \
-        "* One slot a control, then the references"]
+        "* One slot a control, then the references and VREFN"]
     set slot 0
     foreach name $slots {
         switch -- $name {
             hold_reference { lappend lines [slot_source VRH refhold $slot $swing] }
             lsb_reference  { lappend lines [slot_source VRL reflsb $slot $swing] }
+            vrefn_step     { lappend lines [slot_source VRN vrefn $slot $vrefn_step] }
             default        { lappend lines [slot_source V$name $name $slot "{vdd_lv}"] }
         }
         incr slot
@@ -165,7 +167,7 @@ cd $root
 set cdac_file [file join $folder cdac.txt]
 if {[catch {
     set steps [dnl::read_steps $log]
-    dnl::write_cdac $cdac_file [dnl::capacitances $steps $reference_ff $swing]
+    dnl::write_cdac $cdac_file [dnl::capacitances $steps $reference_ff $swing $vrefn_step]
 } message]} {
     fail $message
 }

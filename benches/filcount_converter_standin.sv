@@ -3,7 +3,8 @@
 // ==============================================================================
 // Stands in for the column model's converter, with its ports, until that
 // lands. Each element's weight at the hold node comes from CDAC_FILE, one
-// "SIDE ELEMENT FF" line a side and element with bridge and parasitic lines.
+// "SIDE ELEMENT FF" line a side for d0..d13, bridge, dummy, parasitic, top
+// and an optional load.
 // The comparator is ideal and decides on the hold-node difference.
 
 `timescale 1ns/1ps
@@ -19,9 +20,9 @@ module filcount_converter #(parameter string CDAC_FILE = "") (
 );
 
     localparam real REFERENCE = 0.25;
-    // C_S of 750 fF and the 20 fF top-plate wiring estimate only scale the
-    // gain, so the DNL does not depend on them.
-    localparam real HOLD_LOAD_FF = 770.0;
+    // C_S and the comparator input, when the file gives no load
+    localparam real LOAD_FF = 769.2;
+    localparam int  BRIDGE = 14, DUMMY = 15, PARASITIC = 16, TOP = 17, LOAD = 18;
 
     real         weight_p [0:13];
     real         weight_n [0:13];
@@ -35,12 +36,12 @@ module filcount_converter #(parameter string CDAC_FILE = "") (
     logic        comparator_enable;
 
     // Weights from the capacitances
+    // A plate moving by the reference moves the hold node by
+    // REFERENCE C (MSB ? C_LL : C_B) / (C_HH C_LL - C_B^2).
     function automatic void load_weights();
-        real capacitance [0:1][0:13];
-        real bridge [0:1];
-        real parasitic [0:1];
-        bit  seen [0:1][0:15];
-        real lsb_total, hold_total, referred [0:13];
+        real capacitance [0:1][0:18];
+        bit  seen [0:1][0:18];
+        real hold_total, lsb_total, determinant, weight;
         string side, element;
         real value;
         int  file, fields, side_index, element_index;
@@ -49,7 +50,9 @@ module filcount_converter #(parameter string CDAC_FILE = "") (
         if (file == 0)
             $fatal(1, "cannot read CDAC_FILE '%s'", CDAC_FILE);
         foreach (seen[s, e])
-            seen[s][e] = 1'b0;
+            seen[s][e] = (e == LOAD);
+        capacitance[0][LOAD] = LOAD_FF;
+        capacitance[1][LOAD] = LOAD_FF;
         while (!$feof(file)) begin
             fields = $fscanf(file, "%s %s %f\n", side, element, value);
             if (fields <= 0)
@@ -62,17 +65,20 @@ module filcount_converter #(parameter string CDAC_FILE = "") (
                 side_index = 1;
             else
                 $fatal(1, "unknown side '%s'", side);
-            if (element == "bridge") begin
-                bridge[side_index] = value;
-                element_index = 14;
-            end else if (element == "parasitic") begin
-                parasitic[side_index] = value;
-                element_index = 15;
-            end else if ($sscanf(element, "d%d", element_index) == 1
-                         && element_index >= 0 && element_index <= 13) begin
-                capacitance[side_index][element_index] = value;
-            end else
+            if (element == "bridge")
+                element_index = BRIDGE;
+            else if (element == "dummy")
+                element_index = DUMMY;
+            else if (element == "parasitic")
+                element_index = PARASITIC;
+            else if (element == "top")
+                element_index = TOP;
+            else if (element == "load")
+                element_index = LOAD;
+            else if ($sscanf(element, "d%d", element_index) != 1
+                     || element_index < 0 || element_index > 13)
                 $fatal(1, "unknown element '%s'", element);
+            capacitance[side_index][element_index] = value;
             seen[side_index][element_index] = 1'b1;
         end
         $fclose(file);
@@ -81,21 +87,22 @@ module filcount_converter #(parameter string CDAC_FILE = "") (
                 $fatal(1, "CDAC_FILE lacks side %0d element %0d", s, e);
 
         for (int s = 0; s < 2; s++) begin
-            lsb_total = bridge[s] + parasitic[s];
-            for (int k = 0; k < 5; k++)
-                lsb_total += capacitance[s][k];
-            hold_total = HOLD_LOAD_FF + bridge[s] * (lsb_total - bridge[s]) / lsb_total;
-            for (int k = 0; k < 14; k++) begin
-                referred[k] = (k < 5) ? capacitance[s][k] * bridge[s] / lsb_total
-                                      : capacitance[s][k];
-                if (k >= 5)
-                    hold_total += capacitance[s][k];
-            end
+            hold_total = capacitance[s][BRIDGE] + capacitance[s][TOP] + capacitance[s][LOAD];
+            lsb_total = capacitance[s][BRIDGE] + capacitance[s][DUMMY] + capacitance[s][PARASITIC];
             for (int k = 0; k < 14; k++)
-                if (s == 0)
-                    weight_p[k] = REFERENCE * referred[k] / hold_total;
+                if (k < 5)
+                    lsb_total += capacitance[s][k];
                 else
-                    weight_n[k] = REFERENCE * referred[k] / hold_total;
+                    hold_total += capacitance[s][k];
+            determinant = hold_total * lsb_total - capacitance[s][BRIDGE] ** 2;
+            for (int k = 0; k < 14; k++) begin
+                weight = REFERENCE * capacitance[s][k] / determinant
+                         * ((k < 5) ? capacitance[s][BRIDGE] : lsb_total);
+                if (s == 0)
+                    weight_p[k] = weight;
+                else
+                    weight_n[k] = weight;
+            end
         end
     endfunction
 

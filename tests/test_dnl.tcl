@@ -39,12 +39,13 @@ customMatch near {apply {{expected actual} {
 # Capacitances from steps
 # ------------------------------------------------------------------------------
 
-# dnl_steps.log holds the steps of two known arrays under a 200 fF reference
-# and a 0.25 V swing: side p with d0 25 fF, d13 200 fF, bridge 52 fF and
-# parasitic 30 fF, side n with 24, 190, 54 and 35 fF, other elements nominal.
+# dnl_steps.log holds the steps of two known arrays under a 200 fF reference,
+# a 0.25 V swing and a 50 mV VREFN step. Side p has d0 25 fF, d13 200 fF,
+# bridge 52 fF, dummy 25.5 fF, parasitic 8 fF and top 20 fF, side n 24, 190,
+# 54, 23, 9 and 22 fF. The other elements are nominal.
 proc extracted {side element} {
     set steps [dnl::read_steps [case dnl_steps.log]]
-    return [dict get [dnl::capacitances $steps 200.0 0.25] $side $element]
+    return [dict get [dnl::capacitances $steps 200.0 0.25 0.05] $side $element]
 }
 
 test steps_msb {an MSB element of each side} -match near -body {
@@ -55,14 +56,21 @@ test steps_lsb {an LSB element of each side} -match near -body {
     list [extracted p d0] [extracted n d0] [extracted n d4]
 } -result {25.0 24.0 394.24}
 
-test steps_bridge {bridge and parasitic of each side} -match near -body {
-    list [extracted p bridge] [extracted n bridge] [extracted p parasitic] [extracted n parasitic]
-} -result {52.0 54.0 30.0 35.0}
+test steps_bridge {bridge and dummy of each side} -match near -body {
+    list [extracted p bridge] [extracted n bridge] [extracted p dummy] [extracted n dummy]
+} -result {52.0 54.0 25.5 23.0}
 
-test steps_swing {the swing sets the bridge scale} -match near -body {
-    set steps [dnl::read_steps [case dnl_steps.log]]
-    dict get [dnl::capacitances $steps 200.0 0.5] p bridge
-} -result {104.0}
+test steps_wiring {LSB-side wiring and top plate of each side} -match near -body {
+    list [extracted p parasitic] [extracted n parasitic] [extracted p top] [extracted n top]
+} -result {8.0 9.0 20.0 22.0}
+
+test steps_vrefn_size {a VREFN step of another size is an error} -body {
+    dnl::capacitances [dnl::read_steps [case dnl_steps.log]] 200.0 0.25 0.1
+} -returnCodes error -match glob -result {*side p VREFN step puts*}
+
+test steps_swing {a reference swing of another size is an error} -body {
+    dnl::capacitances [dnl::read_steps [case dnl_steps.log]] 200.0 0.5 0.05
+} -returnCodes error -match glob -result {*side p VREFN step puts*}
 
 test steps_missing {a step that is not printed is an error} -body {
     dnl::read_steps [case dnl_steps_missing.log]
@@ -77,11 +85,11 @@ test steps_repeated {a step printed twice is an error} -body {
 } -returnCodes error -match glob -result {*printed twice*}
 
 test steps_swapped {an element read on the wrong node is an error} -body {
-    dnl::capacitances [dnl::read_steps [case dnl_steps_swapped.log]] 200.0 0.25
+    dnl::capacitances [dnl::read_steps [case dnl_steps_swapped.log]] 200.0 0.25 0.05
 } -returnCodes error -match glob -result {*d3 of side p does not sit on the LSB-side node*}
 
 test steps_flat_reference {a reference that does not move is an error} -body {
-    dnl::capacitances [dnl::read_steps [case dnl_steps_flat_reference.log]] 200.0 0.25
+    dnl::capacitances [dnl::read_steps [case dnl_steps_flat_reference.log]] 200.0 0.25 0.05
 } -returnCodes error -match glob -result {*hold_n_hold_reference is 0*}
 
 test steps_absent {a log that is not there is an error} -body {
@@ -95,10 +103,11 @@ test steps_absent {a log that is not there is an error} -body {
 test cdac_round_trip {written capacitances read back} -match near -body {
     set steps [dnl::read_steps [case dnl_steps.log]]
     set path [makeFile {} dnl_round_trip.cdac]
-    dnl::write_cdac $path [dnl::capacitances $steps 200.0 0.25]
+    dnl::write_cdac $path [dnl::capacitances $steps 200.0 0.25 0.05]
     set read [dnl::read_cdac $path]
-    list [dict get $read n d13] [dict get $read p bridge] [dict get $read n parasitic]
-} -result {190.0 52.0 35.0}
+    list [dict get $read n d13] [dict get $read p bridge] [dict get $read n dummy] \
+        [dict get $read p top]
+} -result {190.0 52.0 23.0 20.0}
 
 test cdac_missing {a CDAC file without the bridge of side n is an error} -body {
     set path [makeFile [string map {"n bridge 52.731043\n" ""} \

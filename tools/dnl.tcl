@@ -6,7 +6,8 @@ namespace eval dnl {
     variable sides    {p n}
     variable elements {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13}
     variable lsb_elements {d0 d1 d2 d3 d4}
-    variable slots    {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 hold_reference lsb_reference}
+    variable slots    {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 hold_reference lsb_reference vrefn_step}
+    variable others   {bridge dummy parasitic top}
     variable codes    1024
 }
 
@@ -55,16 +56,20 @@ proc dnl::read_steps {path} {
 # Capacitances of one side from its steps
 # ------------------------------------------------------------------------------
 
-# A charge q put on the hold node moves it by q C_LL / D and the LSB-side
-# node by q C_B / D. The same charge put on the LSB-side node moves them by
-# q C_B / D and q C_HH / D, with D = C_HH C_LL - C_B^2. An ideal reference
-# capacitor on each node, stepped by the reference swing, gives the absolute
-# scale. The parasitic is all the LSB-side capacitance other than d0..d4,
-# the bridge and the deck's reference, so the dummy unit is part of it.
-proc dnl::side_capacitances {steps side reference_ff swing} {
+# With C_HH and C_LL the totals on the hold node H and the LSB-side node L,
+# charges q_H and q_L move them by
+#     C_HH dV_H - C_B dV_L = q_H
+#     C_LL dV_L - C_B dV_H = q_L
+# so a charge q on H moves H by q C_LL / D and L by q C_B / D, and the same
+# charge on L moves H by q C_B / D and L by q C_HH / D, D = C_HH C_LL - C_B^2.
+# An ideal reference capacitor on each node, stepped by the reference swing,
+# gives the absolute scale. A step of VREFN with every control low moves
+# every plate and the dummy's, which sets the dummy apart from the wiring.
+# The deck's references are taken out of the totals.
+proc dnl::side_capacitances {steps side reference_ff swing vrefn_step} {
     variable elements
     variable lsb_elements
-    foreach slot {hold_reference lsb_reference} {
+    foreach slot {hold_reference lsb_reference vrefn_step} {
         foreach node {hold lsb} {
             set value [dict get $steps ${node}_${side}_$slot]
             if {$value <= 0.0} {
@@ -88,10 +93,12 @@ proc dnl::side_capacitances {steps side reference_ff swing} {
     }
     set cross [expr {($lsb_from_hold + $hold_from_lsb) / 2.0}]
     set bridge [expr {$charge * $cross / $determinant}]
+    set hold_total [expr {$charge * $lsb_from_lsb / $determinant}]
     set lsb_total [expr {$charge * $hold_from_hold / $determinant}]
 
     # Elements
     set result [dict create]
+    set msb_sum 0.0
     set lsb_sum 0.0
     foreach element $elements {
         set hold_step [dict get $steps hold_${side}_$element]
@@ -114,23 +121,40 @@ proc dnl::side_capacitances {steps side reference_ff swing} {
                 error "dnl: element $element of side $side does not sit on the hold node"
             }
             set capacitance [expr {$reference_ff * $hold_step / $hold_from_hold}]
+            set msb_sum [expr {$msb_sum + $capacitance}]
         }
         dict set result $element $capacitance
     }
-    dict set result bridge $bridge
-    set parasitic [expr {$lsb_total - $reference_ff - $bridge - $lsb_sum}]
-    if {$parasitic < 0.0} {
-        error "dnl: side $side LSB-side parasitic $parasitic fF is negative"
+
+    # Dummy from the VREFN step, whose hold-node charge must be the MSB plates'
+    set hold_step [dict get $steps hold_${side}_vrefn_step]
+    set lsb_step [dict get $steps lsb_${side}_vrefn_step]
+    set hold_charge [expr {$hold_total * $hold_step - $bridge * $lsb_step}]
+    set lsb_charge [expr {$lsb_total * $lsb_step - $bridge * $hold_step}]
+    if {abs($hold_charge / ($vrefn_step * $msb_sum) - 1.0) > 0.01} {
+        error "dnl: side $side VREFN step puts [expr {$hold_charge / $vrefn_step}] fF on the hold node, not the MSB plates' $msb_sum fF"
     }
+    set dummy [expr {$lsb_charge / $vrefn_step - $lsb_sum}]
+    set parasitic [expr {$lsb_total - $reference_ff - $bridge - $lsb_sum - $dummy}]
+    set top [expr {$hold_total - $reference_ff - $bridge - $msb_sum}]
+    foreach name {dummy parasitic top} {
+        if {[set $name] <= 0.0} {
+            error "dnl: side $side $name [set $name] fF is not positive"
+        }
+    }
+    dict set result bridge $bridge
+    dict set result dummy $dummy
     dict set result parasitic $parasitic
+    dict set result top $top
     return $result
 }
 
-proc dnl::capacitances {steps reference_ff swing} {
+proc dnl::capacitances {steps reference_ff swing vrefn_step} {
     variable sides
     set result [dict create]
     foreach side $sides {
-        dict set result $side [dnl::side_capacitances $steps $side $reference_ff $swing]
+        dict set result $side \
+            [dnl::side_capacitances $steps $side $reference_ff $swing $vrefn_step]
     }
     return $result
 }
@@ -139,12 +163,15 @@ proc dnl::capacitances {steps reference_ff swing} {
 # CDAC file: one line a side and element, "SIDE ELEMENT FF"
 # ------------------------------------------------------------------------------
 
+# The converter takes its own load of the hold node, C_S and the comparator,
+# when the file gives none.
 proc dnl::write_cdac {path capacitances} {
     variable sides
     variable elements
+    variable others
     set channel [open $path w]
     foreach side $sides {
-        foreach element [concat $elements bridge parasitic] {
+        foreach element [concat $elements $others] {
             puts $channel [format "%s %s %.6f" $side $element \
                                [dict get $capacitances $side $element]]
         }
@@ -155,6 +182,7 @@ proc dnl::write_cdac {path capacitances} {
 proc dnl::read_cdac {path} {
     variable sides
     variable elements
+    variable others
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -163,7 +191,7 @@ proc dnl::read_cdac {path} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^([pn]) (d[0-9]+|bridge|parasitic) (\S+)$} $line -> side element value]
+        if {![regexp {^([pn]) (d[0-9]+|bridge|dummy|parasitic|top|load) (\S+)$} $line -> side element value]
                 || ![string is double -strict $value]} {
             error "dnl: unreadable CDAC line '$line'"
         }
@@ -173,7 +201,7 @@ proc dnl::read_cdac {path} {
         dict set result $side $element $value
     }
     foreach side $sides {
-        foreach element [concat $elements bridge parasitic] {
+        foreach element [concat $elements $others] {
             if {![dict exists $result $side $element]} {
                 error "dnl: no CDAC element $side $element in $path"
             }
