@@ -15,8 +15,8 @@ source [file join $root tools dnl.tcl]
 # Settings
 # ------------------------------------------------------------------------------
 
-# Time in ns. Each slot raises one control, or one reference, for half the
-# slot. The ideal reference capacitors on both nodes give the absolute scale.
+# Time in ns. Each slot raises one control, a reference or VREFN for half
+# the slot. The ideal reference capacitors on both nodes give the absolute scale.
 # Slots of 40 ns gave the capacitances of 100 ns slots within 0.03 aF.
 set first_slot_ns 100
 set slot_ns       40
@@ -31,7 +31,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
         fail "$name is not set; run through signoff"
     }
@@ -124,11 +124,8 @@ proc deck {header netlist} {
         }
         incr slot
     }
-    # Print in groups, as one print line holds few vectors.
-    foreach index [lsearch -all $names *] {
-        if {$index % 8 == 0} {
-            lappend lines "print [join [lrange $names $index [expr {$index + 7}]] { }]"
-        }
+    foreach name $names {
+        lappend lines "print $name"
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
