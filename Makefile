@@ -14,7 +14,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON    ?= python3
 
-.PHONY: all build layout picture column test test-tools test-logic test-cosim signoff crossed clean
+.PHONY: all build layout picture column model logic flow test test-tools test-logic test-cosim signoff crossed clean
 
 all: build
 
@@ -59,6 +59,19 @@ picture: $(TILE_GDS)
 
 column: build
 	$(SIGNOFF) sim $(CONFIG) count --corner tt
+
+# ------------------------------------------------------------------------------
+# Column model, SAR logic bench and flow at the typical corner
+# ------------------------------------------------------------------------------
+
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # ------------------------------------------------------------------------------
 # Tests

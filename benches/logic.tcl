@@ -6,11 +6,8 @@
 source [file join [file dirname [file normalize [info script]]] .. tools logic_summary.tcl]
 
 # Converter around the RTL
-# The ideal converter lives in the bench itself. The column model's converter
-# takes its place with CONVERTER defined as filcount_converter and its files
-# listed here.
-set defines         {}
-set converter_files {}
+set defines         {-DCONVERTER=filcount_converter}
+set converter_files {model/filcount_converter.sv}
 set sources [concat rtl/filcount_sar_tb.sv rtl/filcount_sar.sv $converter_files]
 
 # Run folder

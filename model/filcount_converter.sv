@@ -160,6 +160,7 @@ module filcount_converter #(
     // controls, since Icarus spends most of the model's time in loops.
     real upper [0:255];    // side s, controls 13..7 at [s * 128 + word[13:7]]
     real lower [0:255];    // side s, controls 6..0 at [s * 128 + word[6:0]]
+    real lsb_volts;        // code width in hold difference, both full scales over 1023
 
     task automatic weigh();
         real c_hh, c_ll, c_b, determinant;
@@ -185,6 +186,7 @@ module filcount_converter #(
                 end
             end
         end
+        lsb_volts = (upper[127] + lower[127] + upper[255] + lower[255]) / 1023.0;
     endtask
 
     function real shift(input int side, input logic [13:0] word);

@@ -38,6 +38,9 @@ module filcount_converter_ideal #(parameter string CDAC_FILE = "") (
     localparam real SIDE_LSB_VOLTS =
         `FILCOUNT_VREF_VOLTS * `FILCOUNT_UNIT_FARADS / `FILCOUNT_TOTAL_FARADS;
 
+    // Code width in hold difference, read by the bench
+    real lsb_volts = 2.0 * SIDE_LSB_VOLTS;
+
     logic [13:0] dac_p;
     logic [13:0] dac_n;
     logic        comparator_enable;
@@ -82,8 +85,6 @@ module filcount_sar_tb;
 
     localparam time HALF_PERIOD  = 31250;
     localparam int  SPARE_EDGES  = 2;
-    localparam real LSB_VOLTS    =
-        2.0 * `FILCOUNT_VREF_VOLTS * `FILCOUNT_UNIT_FARADS / `FILCOUNT_TOTAL_FARADS;
     localparam real COMMON_VOLTS = 0.55;
 
     // Steps per event at the hold nodes, smallest and largest, and the
@@ -91,7 +92,15 @@ module filcount_sar_tb;
     // more from a code boundary.
     localparam real SMALL_STEP_VOLTS = 1.8e-3;
     localparam real LARGE_STEP_VOLTS = 3.2e-3;
-    localparam real PEDESTAL_VOLTS   = 0.25 * LSB_VOLTS;
+    // The code width is the converter's own, taken once it has weighed its
+    // elements, so that the expected codes follow its gain.
+    real LSB_VOLTS;
+    real PEDESTAL_VOLTS;
+    initial begin
+        #1;
+        LSB_VOLTS      = converter.lsb_volts;
+        PEDESTAL_VOLTS = 0.25 * LSB_VOLTS;
+    end
 
     logic        clk        = 1'b0;
     logic        reset_n;

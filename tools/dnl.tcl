@@ -291,15 +291,6 @@ proc dnl::measure {levels} {
 # Transition levels from the converter in Icarus
 # ------------------------------------------------------------------------------
 
-# The column model's converter once it lands, else the stand-in.
-proc dnl::converter {root} {
-    set model [file join $root model filcount_converter.sv]
-    if {[file exists $model]} {
-        return $model
-    }
-    return [file join $root benches filcount_converter_standin.sv]
-}
-
 # Compiles the driver for one CDAC file and writes levels.txt in folder.
 proc dnl::run_converter {root cdac_file folder resolution} {
     set program [file join $folder converter.vvp]
@@ -309,7 +300,7 @@ proc dnl::run_converter {root cdac_file folder resolution} {
     file delete -force $program $levels
     if {[catch {
         exec iverilog -g2012 -o $program -DCDAC_FILE="[file normalize $cdac_file]" \
-            [file join $root model filcount_converter_tb.sv] [dnl::converter $root] \
+            [file join $root model filcount_converter_tb.sv] [file join $root model filcount_converter.sv] \
             [file join $root rtl filcount_sar.sv] >& $compile_log
     }]} {
         error "dnl: iverilog failed, see $compile_log"
