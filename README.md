@@ -17,15 +17,15 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet and the count bench stops at ss_cold. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
+The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
 | Whole column resolves events, typical | ≥ 3 LSB/event | 6.63 LSB/event | tt | count | extracted tile, schematic readout |
-| Whole column resolves events, every corner | ≥ 3 LSB/event | 5.57 LSB/event; not measured at ss_cold, where the bench stops | ss_hot | count | extracted tile, schematic readout |
+| Whole column resolves events, every corner | ≥ 3 LSB/event | 5.43 LSB/event | ss_cold | count | extracted tile, schematic readout |
 | Counting INL at 0 to 40 events, typical | ≤ 0.25 event | 0.060 event | tt | count | extracted tile, schematic readout |
-| Counting INL at 0 to 40 events, every corner | ≤ 0.35 event | 0.075 event; not measured at ss_cold | ff_hot | count | extracted tile, schematic readout |
-| Row read and converted | ≤ 2 µs | 1.558 µs; not measured at ss_cold | tt, ss_hot, ff_hot | count | extracted tile, schematic readout |
+| Counting INL at 0 to 40 events, every corner | ≤ 0.35 event | 0.074 event | ss_cold | count | extracted tile, schematic readout |
+| Row read and converted | ≤ 2 µs | 1.559 µs | every corner | count | extracted tile, schematic readout |
 | Analogue column power, SAR logic excluded | ≤ 50 µW | 22.8 µW | tt | count | extracted tile, schematic readout |
 | Counter step at nominal V_S | 6 to 12 mV | 6.87 to 9.99 mV | ss_cold, ff_hot | step | extracted tile |
 | Step spread from device mismatch | ≤ 4 % | 1.69 % (30 samples) | tt | step | extracted tile |
@@ -42,21 +42,21 @@ The same run judges the rows of the project's own below, and prints two figures 
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.020 event; not measured at ss_cold | tt | count |
-| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.040 event; not measured at ss_cold | ss_hot | count |
-| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | ff_hot | step |
-| First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.990 | ss_hot | step |
-| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.992 | ss_hot | step |
-| M6's charge during the anode dwell at 4.5σ strong, share of the step | ≤ 5 % | 3.1 % | ss_hot | step |
+| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.020 event | tt | count |
+| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.040 event | ss_hot | count |
+| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | ff_hot | pixel |
+| First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.990 | ss_hot | pixel |
+| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.992 | ss_hot | pixel |
+| M6's charge during the anode dwell at 4.5σ strong, share of the step | ≤ 5 % | 3.1 % | ss_hot | pixel |
 | Spread σ of ln I of M6 against its replica | ≤ 0.30 | 0.274 (30 samples) | tt | discharge |
-| Spread of C_P over the four pixels, (max − min)/mean | ≤ 3 % | 0.21 % | tt | step |
-| Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 17.0 ns | ss_hot | comparator |
+| Spread of C_P over the four pixels, (max − min)/mean | ≤ 3 % | 0.21 % | tt | pixel |
+| Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 16.8 ns | ss_hot | comparator |
 | Correct comparator decisions at ±0.2 mV | 6 of 6 | 6 of 6 | every corner | comparator |
 | CDAC step error at the major transitions, no mismatch | ≤ 0.15 LSB | 0.008 LSB | ss_hot | cdac |
 | Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps (review) | 3.3 V rating | 3.10 V | ff_hot | count |
-| Column at the signal sample of 40 events (review) | above the sink's compliance | 0.68 V | ss_hot | count |
+| Column at the signal sample of 40 events (review) | above the sink's compliance | 0.64 V | ss_cold | count |
 
-The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the step bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -74,7 +74,7 @@ Pass the tests (the INL measurement, the generated netlists, the SAR testbench a
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 34 minutes 26 seconds on 8 cores. Its longest part is the count bench, about 20 minutes of one core a corner, with the corners run in parallel.
+`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, the two side by side, and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 31 minutes 6 seconds on 8 cores, while other simulations shared the machine for about its first half. Its longest part is the count bench at ss_cold, 29 minutes of one core in that run, while the other corners took 21 to 22 minutes each beside it.
 
 `make crossed` runs each block's short bench once at eight crossed corners of supply, temperature, process and passives, outside CI, in about 50 minutes on 8 cores, and writes its table to `build/crossed/table.rst`.
 
@@ -85,7 +85,7 @@ The folders of the project are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, column sink, CDS sampler, CDAC, comparator and the column top |
-| benches/ | ngspice decks (count, step, droop, noise, discharge, cdac, comparator), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
+| benches/ | ngspice decks (count, step, pixel, droop, noise, discharge, cdac, comparator), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
 | rtl/ | the SAR control and its self-checking testbench |
 | layout/ | the Magic Tcl script that draws the 2×2 pixel tile |
 | tools/ | Tcl measurement code, the generators of the CDAC netlist and block decks, and the crossed-corner runner |
