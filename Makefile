@@ -14,7 +14,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON    ?= python3
 
-.PHONY: all build layout picture column model logic flow test test-tools test-logic test-cosim signoff crossed clean
+.PHONY: all build layout picture column model logic flow test test-tools test-logic test-cosim signoff plots crossed clean
 
 all: build
 
@@ -95,6 +95,25 @@ test-cosim: $(COSIM_VVP)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots from the last sign-off run
+# ------------------------------------------------------------------------------
+
+VENV      := $(BUILD)/venv
+PLOTS_RUN ?= $(BUILD)/signoff/filcount
+
+# Matplotlib is not on the machine, so a venv of the build holds it. The
+# stamp is written last, so a failed install is tried again.
+$(VENV)/matplotlib.stamp:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir matplotlib==3.11.2
+	touch $@
+
+# doc/*.png other than the tile are drawn by this target and committed.
+plots: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python tools/plots.py $(PLOTS_RUN)
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI
