@@ -220,6 +220,20 @@ VCLK4 clk_source clk_d PULSE(0 {vdd_lv} {tread+4*trow+870n} 1n 1n {tclock/2-1n} 
 RCLK clk_source clk 1k
 
 * ------------------------------------------------------------------------------
+* Step guide
+* ------------------------------------------------------------------------------
+
+* The exposure runs with steps of up to 5 ns. The corners of this source,
+* every 2 ns through each read slot, hold the steps there to 2 ns, which the
+* sampling and the conversion need. It drives only its own resistor.
+VGUIDE0 guide_a 0 PULSE(0 1m {tread+0*trow} 2n 2n 0 4n 425)
+VGUIDE1 guide_b guide_a PULSE(0 1m {tread+1*trow} 2n 2n 0 4n 425)
+VGUIDE2 guide_c guide_b PULSE(0 1m {tread+2*trow} 2n 2n 0 4n 425)
+VGUIDE3 guide_d guide_c PULSE(0 1m {tread+3*trow} 2n 2n 0 4n 425)
+VGUIDE4 guide 0 PULSE(0 1m {tread+4*trow} 2n 2n 0 4n 425)
+RGUIDE guide_d guide 1meg
+
+* ------------------------------------------------------------------------------
 * Inner pixel nodes
 * ------------------------------------------------------------------------------
 
@@ -254,7 +268,7 @@ save v(code) v(done) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(col)
 + v(anode4) v(c_0) v(c_4) v(x_4) v(p_4) v(m7s_4)
 + v(xcolumn.hold_p) v(xcolumn.hold_n)
 + v(vdd_lv) i(vpix) i(vsinkb) i(vlv) i(vrefp)
-tran 0.5n $&stop_time 0 2n
+tran 0.5n $&stop_time 0 5n
 
 * codes, 1700 ns into each row
 let row = 0

@@ -180,9 +180,14 @@ cap_cmim, the deck runs past that instant, and so it does with the logic's
 input bridges at 1 ns in place of 100 ps. A 5 ns maximum step with the 1 ns
 bridges stopped the same way at tt during row 1, so the stop is a fragile
 numerical event in the comparator's regeneration, not a fault of the
-circuit. The deck keeps the kit's capacitors and its 2 ns maximum step, and
-the input bridges now pass after 1 ns, which the logic can take because it
-samples the comparator at the next clock edge, 31 ns after the decision.
+circuit. The deck keeps the kit's capacitors and steps of at most 2 ns
+through each read slot, and the input bridges now pass after 1 ns, which the
+logic can take because it samples the comparator at the next clock edge,
+31 ns after the decision. To shorten CI, the exposure later went to steps of
+up to 5 ns, with a guide source whose corners every 2 ns keep the read slots
+as before. Its codes, INL, row time and hv gate-source voltage at the four
+corners equal those of the 2 ns deck, and its zero-event offset and reset
+level stay within 0.001 event of them, in about two thirds of the time.
 The deck then runs to the end at the four corners (5.43 LSB per event at
 ss_cold in the deck that ``signoff sim`` wrote, rerun with the new bridges,
 and 6.63 at tt, 5.57 at ss_hot and 7.97 at ff_hot in single runs of
