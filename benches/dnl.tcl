@@ -173,7 +173,6 @@ if {[catch {
 # Converter in Icarus
 # ------------------------------------------------------------------------------
 
-puts stderr "dnl: converter [dnl::converter $root]"
 if {[catch {
     set levels_file [dnl::run_converter $root $cdac_file $folder $resolution]
 } message]} {
