@@ -181,13 +181,282 @@ The subcircuit ports are listed below in order.
 5 Results
 =========
 
-The README's table of results holds every figure with the run that made it.
-The step, noise, droop and count figures come from
-``signoff run signoff/filcount.toml`` with the pixel tile extracted from its
-drawn layout, and the column source, CDS sampler, CDAC and comparator from
-their schematics.
+Every figure below comes from one CI run of ``signoff run
+signoff/filcount.toml`` on a clean clone. That run simulates the pixel tile
+as extracted from its drawn layout, the column source, CDS sampler, CDAC and
+comparator from their schematics, and the column model in Icarus with
+parameters from its own block runs at each corner. The table gives each row
+with its limit, its least and greatest value over tt, ss_cold, ss_hot and
+ff_hot and its typical value at tt. Rows from 30 or 20 mismatch samples are
+taken at tt.
 
-6 Crossed corners
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Source
+   * - Codes per event, whole column
+     - ≥ 3
+     - 5.43 (ss_cold)
+     - 6.63
+     - 7.97 (ff_hot)
+     - extracted tile, schematic readout
+   * - Counting INL at 0 to 40 events (event)
+     - ≤ 0.25 at tt, ≤ 0.35
+     - 0.050 (ff_hot)
+     - 0.060
+     - 0.074 (ss_cold)
+     - extracted tile, schematic readout
+   * - Row read and converted (µs)
+     - ≤ 2
+     - 1.559
+     - 1.559
+     - 1.559
+     - extracted tile, schematic readout
+   * - Analogue column power (µW)
+     - ≤ 50 at tt
+     -
+     - 22.8
+     -
+     - extracted tile, schematic readout
+   * - Counter step at nominal V_S (mV)
+     - 6 to 12
+     - 6.87 (ss_cold)
+     - 8.31
+     - 9.99 (ff_hot)
+     - extracted tile
+   * - Step spread σ/mean
+     - ≤ 4 %
+     -
+     - 1.69 %
+     -
+     - extracted tile, 30 samples
+   * - Read noise estimate (event rms)
+     - ≤ 0.15, stretch ≤ 0.10
+     - 0.068 (ff_hot)
+     - 0.073
+     - 0.092 (ss_hot)
+     - extracted tile, .noise estimate
+   * - Droop over a 20 µs hold at 70 °C (event), stretch
+     - ≤ 0.2
+     - 0.035 (ff_hot)
+     -
+     - 0.039 (ss_hot)
+     - extracted tile
+   * - ADC DNL with CDAC mismatch (LSB)
+     - ≤ 0.5
+     -
+     - see section 7
+     -
+     - model, 20 samples
+   * - Model code at 20 events against the transistors
+     - ≤ 3 %
+     - 0.0 % (ss_hot)
+     - 0.75 %
+     - 0.92 % (ss_cold)
+     - model and extracted tile
+   * - Resolved Poisson peaks at a mean of 5 events
+     - ≥ 11
+     - 11
+     - 11
+     - 11
+     - model
+   * - Logic bench failures and unknown outputs
+     - 0
+     -
+     - 0 and 0
+     -
+     - RTL in Icarus
+   * - Flow routing violations
+     - 0
+     -
+     - 0
+     -
+     - stock OpenROAD flow
+   * - Flow setup and hold slack, slow and fast, 5 % derate (ns)
+     - ≥ 0
+     -
+     - 5.59 and 0.180
+     -
+     - stock OpenROAD flow
+
+The code against events at each corner is plotted below with each corner's
+least-squares line, from the count bench of the same run.
+
+.. figure:: count_codes.png
+   :width: 80 %
+
+   Code against events, count bench of the CI run, extracted tile.
+
+The step of pixel a0 over the 30 mismatch samples of the same run is
+plotted below.
+
+.. figure:: step_histogram.png
+   :width: 80 %
+
+   Step over 30 mismatch samples at tt, step bench of the CI run, extracted
+   tile.
+
+One design equation is set against the simulated figure. The code per event
+is ΔV_C · g_F · g_S / LSB, with the follower gain g_F = 0.819, the sampler
+gain g_S = 0.318 and the LSB of 0.325 mV at the hold nodes from the noise
+bench at tt. With the step bench's 8.31 mV it gives 6.67 codes per event,
+0.6 % above the count bench's 6.63. The step equation of section 1 is not set
+against a run, because V_T5 under the event's source level and C_OV5 were not
+extracted from one, so only the step itself is measured.
+
+6 Noise budget
+==============
+
+The read noise is an estimate built from .noise, the kT/C of every sampling
+phase and the quantisation, since the transient analysis is noiseless. Its
+terms at each corner are given below in event rms, from the noise bench of
+the CI run on the extracted tile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Pixel reset, two resets
+     - 0.024
+     - 0.026
+     - 0.029
+     - 0.023
+   * - Pixel follower and column source
+     - 0.014
+     - 0.015
+     - 0.018
+     - 0.013
+   * - Clamps, both sides
+     - 0.039
+     - 0.046
+     - 0.053
+     - 0.035
+   * - Comparator
+     - 0.035
+     - 0.033
+     - 0.043
+     - 0.037
+   * - Quantisation
+     - 0.043
+     - 0.053
+     - 0.051
+     - 0.036
+   * - Total, root sum of squares
+     - 0.073
+     - 0.083
+     - 0.092
+     - 0.068
+
+The comparator's input-referred estimate is 59 to 98 µV rms over the corners,
+inside its 130 µV budget.
+
+.. figure:: noise_budget.png
+   :width: 80 %
+
+   Read-noise terms at each corner, noise bench of the CI run, extracted
+   tile, estimate.
+
+7 Column model
+==============
+
+``model/filcount_column.sv`` is a real-number SystemVerilog model of the
+pixel, column and CDS sampler, and ``model/filcount_converter.sv`` models both
+split CDACs and the comparator under the real SAR control
+``rtl/filcount_sar.sv``. The k-th event lowers C by step0 (1 − k / n_sat),
+so n events lower it by step0 (n − n (n − 1) / (2 n_sat)). The hold nodes
+part by g_F · g_S times that drop plus a seeded Gaussian noise whose rms is
+the root sum of squares of the pixel reset, readout and clamp terms. Each
+CDAC side solves the charge balance of its hold node and its LSB-side node
+through the bridge, with every element's own capacitance, and the comparator
+adds its offset and a fresh noise draw at each decision.
+
+The model bench takes every parameter from its own runs at each corner: the
+CDAC and sampling capacitances from the netlist, the gains, LSB and noise
+terms from the noise deck, and step0 and n_sat from a 60-event step run of
+the extracted tile. It then simulates one row of the transistor column at 0
+and at 20 events and compares the signal codes. The figures are given below
+from the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step0 (mV)
+     - n_sat (events)
+     - Model signal code at 20
+     - Transistor signal code at 20
+     - Error
+     - Resolved peaks
+   * - tt
+     - 8.33
+     - 4160
+     - 134
+     - 133
+     - 0.75 %
+     - 11
+   * - ss_cold
+     - 6.88
+     - 4152
+     - 110
+     - 109
+     - 0.92 %
+     - 11
+   * - ss_hot
+     - 7.16
+     - 4162
+     - 112
+     - 112
+     - 0.0 %
+     - 11
+   * - ff_hot
+     - 10.02
+     - 3675
+     - 161
+     - 160
+     - 0.63 %
+     - 11
+
+The model's histogram of 20 000 fixed-seed exposures at a mean of 5 events is
+plotted below. Each peak from 0 to 10 events stands at least twice as high as
+the lowest bin between it and each neighbour.
+
+.. figure:: poisson_histogram.png
+   :width: 80 %
+
+   Model histogram at tt, model bench of the CI run.
+
+The dnl bench measures every element of both CDACs in each of 20 mismatch
+samples, by switching one element at a time with the hold nodes floating,
+and finds each code's transition level in the model's converter by
+bisection. Its worst DNL is DNL_RESULT.
+
+8 SAR logic and flow
+====================
+
+The logic bench drives ``rtl/filcount_sar.sv`` through the model's converter
+in Icarus. It converts 0 to 40 events at the smallest and largest step and
+the centre of every code from 0 to 1023, checks every code against the one
+expected from the converter's own code width, and watches every output for an
+unknown value from reset onward. In the CI run it made 5392 checks with no
+failure and no unknown output.
+
+``flow/flow.tcl`` runs the stock OpenROAD flow on sg13g2_stdcell for the SAR
+control at 16 MHz with the slow and fast corners and a 5 % derate, and then
+times the routed block at each corner on its own. The CI run routed it with
+no violation, with a worst setup slack of 5.59 ns at the slow corner and a
+worst hold slack of 0.180 ns at the fast corner. The wire parasitics come
+from the flow's one typical RC rule file at both corners.
+
+9 Crossed corners
 =================
 
 Each block's short bench ran once at eight crossings of the specification's
@@ -350,3 +619,17 @@ are given below.
      - 25.5 µW
 
 No crossing stopped a block or missed a row, so none became a row of its own.
+
+The comparator decisions in the crossing table come from the deck with
+0.05 ns steps, which the present deck with 0.2 ns steps meets within 0.2 ns at
+the four corners. The second-event ratios come from the step bench as it
+stood at the sweep, whose margin sections the pixel bench now holds
+unchanged.
+
+10 Stability and start-up
+=========================
+
+No stability or start-up row applies. The column holds no feedback amplifier,
+since the pixel and column followers, the sink and the comparator run open
+loop, and no self-biased block, since VBN, VBC, VQ, VG's reference current,
+V_S, VCM and the references all come from outside the IP.

@@ -193,3 +193,32 @@ ss_cold in the deck that ``signoff sim`` wrote, rerun with the new bridges,
 and 6.63 at tt, 5.57 at ss_hot and 7.97 at ff_hot in single runs of
 ``signoff sim signoff/filcount.toml count``) and at the three crossings with
 the 3.63 V supply.
+
+1.18 Logic bench against the model's converter
+----------------------------------------------
+
+The logic bench first expected each code from an ideal code width of
+2 · VREFP · C_u / C_total. Run through the column model's converter, whose
+code width follows each element, the bridge and the hold node's load, it
+reported 956 failures, codes above the expected ones (551 for 550 at seven
+events of the small step, 1023 for 1021 near the top of the ramp), because
+the two code widths differ. The converter now reports its own code width, the
+mean of both sides' full-scale shifts over 1023 codes, and the bench takes
+the expected codes from it. It then passes its 5392 checks.
+
+1.19 dnl bench stopped in CI
+----------------------------
+
+When the temporary converter of the dnl bench was removed in favour of the
+model's, one line that printed the temporary converter's path stayed behind,
+so every one of the 20 samples stopped with an unknown command and the CI run
+gave adc_dnl no value. The line was removed and the bench runs again.
+
+1.20 Clock pin beside the power ring
+------------------------------------
+
+With pins on all four edges, the router of the SAR control's flow spent 27
+iterations on one spacing error between the clock pin and the power ring on
+an east or west edge. The pins now sit on the north and south edges only, and
+the routing tracks lie on the cells' grid, which cut routing from 174 s to
+about 57 s.

@@ -17,7 +17,7 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout and the column source, CDS sampler, CDAC and comparator from their schematics. Its verdict is SIGNOFF OPEN, because the model, the DNL, the logic bench and the flow are not built yet. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
+The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout, the column source, CDS sampler, CDAC and comparator from their schematics, and the real-number column model in Icarus with parameters from its own block runs. Its verdict is VERDICT_RESULT. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -32,18 +32,18 @@ The table gives every row of the specification with its worst figure over the co
 | Read noise estimate | ≤ 0.15 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
 | Read noise estimate, stretch | ≤ 0.10 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
 | Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.039 event | ss_hot | droop | extracted tile |
-| ADC DNL with CDAC mismatch | within ±0.5 LSB | not measured, model not built | | dnl | |
-| Model code at 20 events against the transistors | ≤ 3 % | not measured, model not built | | model | |
-| Resolved Poisson peaks at a mean of 5 events | ≥ 11 | not measured, model not built | | model | |
-| SAR logic bench failures and unknown outputs | 0 | not measured through sign-off | | logic | |
-| SAR flow violations and slack | 0, ≥ 0 ns | not measured, flow not built | | flow | |
+| ADC DNL with CDAC mismatch | within ±0.5 LSB | DNL_RESULT | tt | dnl | model, 20 samples |
+| Model code at 20 events against the transistors | ≤ 3 % | 0.92 % | ss_cold | model | model against extracted tile, schematic readout |
+| Resolved Poisson peaks at a mean of 5 events | ≥ 11 | 11 | every corner | model | model |
+| SAR logic bench failures and unknown outputs | 0 | 0 and 0 of 5392 checks | no corner | logic | RTL with the model's converter |
+| SAR flow violations and slack | 0, ≥ 0 ns | 0, setup 5.59 ns, hold 0.180 ns | slow and fast, 5 % derate | flow | stock OpenROAD flow |
 
 The same run judges the rows of the project's own below, and prints two figures for review.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.020 event | tt | count |
-| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.040 event | ss_hot | count |
+| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.019 event | tt | count |
+| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.041 event | ss_hot | count |
 | Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | ff_hot | pixel |
 | First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.990 | ss_hot | pixel |
 | Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.992 | ss_hot | pixel |
@@ -56,11 +56,11 @@ The same run judges the rows of the project's own below, and prints two figures 
 | Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps (review) | 3.3 V rating | 3.10 V | ff_hot | count |
 | Column at the signal sample of 40 events (review) | above the sink's compliance | 0.64 V | ss_cold | count |
 
-The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, would be listed with its reason in `signoff/pending`, which CI prints; the list is empty.
 
 ## Use
 
-The project needs `signoff`, the project's sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `make build` draws the pixel tile with Magic under `build/layout/`, and `make picture` draws `doc/filcount_tile.png` from it.
+The project needs `signoff`, the project's sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `make build` draws the pixel tile with Magic under `build/layout/`, and `make picture` draws `doc/filcount_tile.png` from it.
 
 Run the whole column at the typical corner (0, 10, 20, 30 and 40 events through five tiles, the CDS sampler and the SAR):
 
@@ -68,13 +68,15 @@ Run the whole column at the typical corner (0, 10, 20, 30 and 40 events through 
 make column
 ```
 
-Pass the tests (the INL measurement, the generated netlists, the SAR testbench and the cosimulated conversion):
+Pass the tests (the measurement code, the generated netlists, the SAR testbench and the cosimulated conversion):
 
 ```
 make test
 ```
 
 `.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, the two side by side, and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 31 minutes 6 seconds on 8 cores, while other simulations shared the machine for about its first half. Its longest part is the count bench at ss_cold, 29 minutes of one core in that run, while the other corners took 21 to 22 minutes each beside it.
+
+`make model`, `make logic` and `make flow` run the column model bench at the typical corner, the SAR logic bench and the OpenROAD flow of the SAR control. `make plots` draws the datasheet's curves from the last `signoff run` into `doc/`, with matplotlib installed into `build/venv` from PyPI.
 
 `make crossed` runs each block's short bench once at eight crossed corners of supply, temperature, process and passives, outside CI, in about 50 minutes on 8 cores, and writes its table to `build/crossed/table.rst`.
 
@@ -85,10 +87,12 @@ The folders of the project are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, column sink, CDS sampler, CDAC, comparator and the column top |
-| benches/ | ngspice decks (count, step, pixel, droop, noise, discharge, cdac, comparator), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
+| benches/ | ngspice decks (count, step, pixel, droop, noise, discharge, cdac, comparator), the Tcl command benches (model, dnl, logic, flow), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
 | rtl/ | the SAR control and its self-checking testbench |
+| model/ | the real-number column model, its converter and their Icarus benches |
+| flow/ | the OpenROAD flow settings, constraints and script of the SAR control |
 | layout/ | the Magic Tcl script that draws the 2×2 pixel tile |
-| tools/ | Tcl measurement code, the generators of the CDAC netlist and block decks, and the crossed-corner runner |
+| tools/ | Tcl measurement code, the generators of the CDAC netlist and block decks, the crossed-corner runner and the datasheet's plot script |
 | tests/ | tests of the measurement code and the cosimulation with their cases, and the planted faults |
 | signoff/ | the configurations of the column and the drawn tile, the copies of the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, which CI does not run |
