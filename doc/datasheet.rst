@@ -249,10 +249,10 @@ taken at tt.
      - extracted tile
    * - ADC DNL with CDAC mismatch (LSB)
      - ≤ 0.5
+     - 0.106
      -
-     - see section 7
-     -
-     - model, 20 samples
+     - 0.325
+     - model, 20 samples at tt
    * - Model code at 20 events against the transistors
      - ≤ 3 %
      - 0.0 % (ss_hot)
@@ -437,7 +437,9 @@ the lowest bin between it and each neighbour.
 The dnl bench measures every element of both CDACs in each of 20 mismatch
 samples, by switching one element at a time with the hold nodes floating,
 and finds each code's transition level in the model's converter by
-bisection. Its worst DNL is DNL_RESULT.
+bisection. In the CI run the worst DNL was 0.325 LSB (sample 6, at code 639,
+a major transition) and the smallest worst case 0.106 LSB, against the
+specification's ±0.5 LSB.
 
 8 SAR logic and flow
 ====================

@@ -17,7 +17,7 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout, the column source, CDS sampler, CDAC and comparator from their schematics, and the real-number column model in Icarus with parameters from its own block runs. Its verdict is VERDICT_RESULT. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
+The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout, the column source, CDS sampler, CDAC and comparator from their schematics, and the real-number column model in Icarus with parameters from its own block runs. Its verdict is SIGNOFF PASS, with nothing pending. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
 
 | Row | Limit | Result | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The table gives every row of the specification with its worst figure over the co
 | Read noise estimate | ≤ 0.15 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
 | Read noise estimate, stretch | ≤ 0.10 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
 | Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.039 event | ss_hot | droop | extracted tile |
-| ADC DNL with CDAC mismatch | within ±0.5 LSB | DNL_RESULT | tt | dnl | model, 20 samples |
+| ADC DNL with CDAC mismatch | within ±0.5 LSB | 0.325 LSB (worst of 20 samples, 0.106 at best) | tt | dnl | model with each sample's CDAC capacitances |
 | Model code at 20 events against the transistors | ≤ 3 % | 0.92 % | ss_cold | model | model against extracted tile, schematic readout |
 | Resolved Poisson peaks at a mean of 5 events | ≥ 11 | 11 | every corner | model | model |
 | SAR logic bench failures and unknown outputs | 0 | 0 and 0 of 5392 checks | no corner | logic | RTL with the model's converter |
@@ -74,7 +74,7 @@ Pass the tests (the measurement code, the generated netlists, the SAR testbench 
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, the two side by side, and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 31 minutes 6 seconds on 8 cores, while other simulations shared the machine for about its first half. Its longest part is the count bench at ss_cold, 29 minutes of one core in that run, while the other corners took 21 to 22 minutes each beside it.
+`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, the two side by side, and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 26 minutes 38 seconds on 8 cores and ended with SIGNOFF PASS for both configurations. Its longest part is the count bench at ss_cold, 22.5 minutes of one core in that run, while the other corners took 15 to 16 minutes each beside it.
 
 `make model`, `make logic` and `make flow` run the column model bench at the typical corner, the SAR logic bench and the OpenROAD flow of the SAR control. `make plots` draws the datasheet's curves from the last `signoff run` into `doc/`, with matplotlib installed into `build/venv` from PyPI.
 
