@@ -56,7 +56,7 @@ The same run judges the rows of the project's own below, and prints two figures 
 | Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps (review) | 3.3 V rating | 3.10 V | ff_hot | count |
 | Column at the signal sample of 40 events (review) | above the sink's compliance | 0.64 V | ss_cold | count |
 
-The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, would be listed with its reason in `signoff/pending`, which CI prints; the list is empty.
+The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, would stand with its reason in `signoff/pending`, which CI prints. The list is empty.
 
 ## Use
 
