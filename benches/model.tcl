@@ -197,13 +197,13 @@ proc read_figures {log names} {
 # Each capacitor of the CDAC and the sampler is taken by the nets it joins:
 # hold to plate k or LSB side to plate k is element dk, LSB side to hold the
 # bridge, LSB side to VREFN the dummy, LSB side to ground the parasitic,
-# hold to ground the top-plate wiring, and hold_p or hold_n to the column
-# the sampling capacitor. Every capacitor is copied alone onto a source of
-# its own, so each keeps its own mismatch draw.
+# hold to ground the top-plate wiring, and hold to the column the sampling
+# capacitor. Every capacitor is copied alone onto a source of its own, so
+# each keeps its own mismatch draw.
 proc element_of {cell first second} {
     set nets [lsort [list $first $second]]
     if {$cell eq "filcount_cds"} {
-        if {[lsearch -regexp $nets {^hold_[pn]$}] >= 0 && [lsearch -exact $nets col] >= 0} {
+        if {$nets eq {col hold}} {
             return sample
         }
         return ""
@@ -235,15 +235,8 @@ proc capacitors {} {
             if {$element eq ""} {
                 error "capacitor $name of $cell joins $first and $second, which no element does"
             }
-            # The column has two CDACs and one sampler with a capacitor a side.
-            if {$cell eq "filcount_cdac"} {
-                set sides {p n}
-            } elseif {[string match hold_* $first]} {
-                set sides [string index $first end]
-            } else {
-                set sides [string index $second end]
-            }
-            foreach side $sides {
+            # The column places each CDAC and each sampler once a side.
+            foreach side {p n} {
                 lappend found [list $side $element $model [lrange $words 4 end]]
             }
         }

@@ -1,20 +1,18 @@
 * ==============================================================================
-* filcount_cds.spice  Capacitive CDS sampler with hv clamps
+* filcount_cds.spice  One side of the capacitive CDS sampler
 * ==============================================================================
-* Each side couples the column into its hold node through C_S. PHS clamps
-* hold_p and PHR clamps hold_n to VCM. The clamp gates swing 0 to 3.3 V, so
-* the clamps are thick-oxide devices. Both sides are drawn alike so that clamp
-* injection and column coupling stay common mode.
+* The column is placed twice, P side clamped by PHS and N side by PHR. Both
+* placements are drawn alike, so clamp injection and column coupling stay
+* common mode. The clamp gate swings 0 to the row rail, so the clamp is a
+* thick-oxide device at L of at least 0.6 um.
 
-.subckt filcount_cds col hold_p hold_n phs phr vcm vss
+.subckt filcount_cds col hold clamp vcm vss
 
-* Sampling capacitors
+* Sampling capacitor
 * 22.3 um square gives 746 fF of area and 3.6 fF of perimeter, about 0.75 pF.
-XCSP hold_p col cap_cmim w=22.3u l=22.3u          $ C_S of the P side
-XCSN hold_n col cap_cmim w=22.3u l=22.3u          $ C_S of the N side
+XCS hold col cap_cmim w=22.3u l=22.3u                          $ C_S
 
-* Clamps to VCM
-XMCP hold_p phs vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1   $ 2.7 V overdrive settles 2.3 pF in 10 ns, 1 fC injection
-XMCN hold_n phr vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1   $ matched to XMCP so injection is common mode
+* Clamp to VCM
+XMC hold clamp vcm vss sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1     $ row-rail gate needs L of 0.6 um, settles 2.3 pF in 10 ns
 
 .ends filcount_cds

@@ -10,8 +10,9 @@
 * column sink
 XSOURCE col vbn vbc vss filcount_colsource
 
-* correlated double sampler
-XCDS col hold_p hold_n phs phr vcm vss filcount_cds
+* correlated double sampler, one side each
+XCDSP col hold_p phs vcm vss filcount_cds
+XCDSN col hold_n phr vcm vss filcount_cds
 
 * capacitive DACs, P side clamped with the signal sample
 XDACP hold_p phs dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13

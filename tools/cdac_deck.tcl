@@ -75,7 +75,8 @@ VPHR phrsrc 0 PWL(0 {vrow} 200n {vrow} 201n 0)
 RPHR phrsrc phr 1k
 
 * Device under test
-XCDS col hold_p hold_n phs phr vcm 0 filcount_cds}
+XCDSP col hold_p phs vcm 0 filcount_cds
+XCDSN col hold_n phr vcm 0 filcount_cds}
 
 # CDAC instances
 foreach {side clamp} {p phs n phr} {

@@ -48,7 +48,7 @@ XCB lsbside hold cap_cmim w=5.88u l=5.875u       $ 52.8 fF, bottom plate on the 
 XCPL lsbside vss cparasitic c=8f                    $ LSB-side wiring estimate, 0.04 LSB of 32-code error a femtofarad
 XCPH hold vss cparasitic c=20f                      $ top-plate wiring estimate, scales the gain only
 * The LSB-side node has no other DC path, so it is clamped with its hold node.
-XMCL lsbside clamp vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1   $ minimum hv device, settles 0.8 pF in a few ns
+XMCL lsbside clamp vcm vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1    $ row-rail gate needs L of 0.6 um, settles 0.8 pF in a few ns
 XCD lsbside vrefn cap_cmim w=4u l=4u                 $ dummy LSB unit, completes 32 units
 }
 

@@ -81,7 +81,8 @@ puts "RCLK clksrc clk 1k"
 # Device under test
 puts ""
 puts "* Device under test"
-puts "XCDS col hold_p hold_n phs phr vcm 0 filcount_cds"
+puts "XCDSP col hold_p phs vcm 0 filcount_cds"
+puts "XCDSN col hold_n phr vcm 0 filcount_cds"
 foreach {side clamp reference} {p phs vrefp_p n phr vrefp_n} {
     set ports {}
     for {set k 0} {$k < 14} {incr k} {
