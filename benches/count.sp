@@ -245,6 +245,13 @@ EX4 x_4 0 xt4.xa0.x 0 1
 EP4 p_4 0 xt4.xa0.p 0 1
 EM4 m7s_4 0 xt4.xa0.m7s 0 1
 
+* Readout nodes for the hv stress figure
+EHP hold_p 0 xcolumn.hold_p 0 1
+EHN hold_n 0 xcolumn.hold_n 0 1
+ELP lsbside_p 0 xcolumn.xdacp.lsbside 0 1
+ELN lsbside_n 0 xcolumn.xdacn.lsbside 0 1
+ESINK sink_4 0 xcolumn.xsource.mid 0 1
+
 * ------------------------------------------------------------------------------
 * Measurement helpers
 * ------------------------------------------------------------------------------
@@ -266,7 +273,7 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 save v(code) v(done) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(col)
 + v(tg) v(tgb) v(rst4) v(vrst4) v(vq) v(vg) v(vs) v(vdd) v(phs) v(phr) v(vcm)
 + v(anode4) v(c_0) v(c_4) v(x_4) v(p_4) v(m7s_4)
-+ v(xcolumn.hold_p) v(xcolumn.hold_n)
++ v(hold_p) v(hold_n) v(lsbside_p) v(lsbside_n) v(sink_4) v(vbn) v(vbc) v(vdd_pixel)
 + v(vdd_lv) i(vpix) i(vsinkb) i(vlv) i(vrefp)
 tran 0.5n $&stop_time 0 5n
 
@@ -321,31 +328,34 @@ let supply_lv = v(vdd_lv)[0]
 let power_uw = (-(pixel_current + sinkb_current)*supply - lv_current*supply_lv - refp_current*reference)*1e6
 echo "power_uw = $&power_uw"
 
-* largest hv gate-source voltage, gate against the lower channel terminal
-* The pixel under test of the 40-event tile and the CDS clamps stand for the
-* rest: every other hv gate sees the same row lines or a lower bias.
-let low_m2 = (v(x_4) + v(p_4) - abs(v(x_4) - v(p_4)))/2
-let low_m4 = (v(vrst4) + v(c_4) - abs(v(vrst4) - v(c_4)))/2
-let low_m6 = (v(p_4) + v(vs) - abs(v(p_4) - v(vs)))/2
-let low_m8 = (v(m7s_4) + v(col) - abs(v(m7s_4) - v(col)))/2
-let low_clamp_p = (v(xcolumn.hold_p) + v(vcm) - abs(v(xcolumn.hold_p) - v(vcm)))/2
-let low_clamp_n = (v(xcolumn.hold_n) + v(vcm) - abs(v(xcolumn.hold_n) - v(vcm)))/2
-let vgs_m1 = vecmax(abs(v(vq)))
-let vgs_m2 = vecmax(abs(v(tg) - low_m2))
-let vgs_m3 = vecmax(abs(v(tgb) - v(x_4)))
-let vgs_m4 = vecmax(abs(v(rst4) - low_m4))
-let vgs_m5 = vecmax(abs(v(anode4) - v(x_4)))
-let vgs_m6 = vecmax(abs(v(vg) - low_m6))
-let vgs_m7 = vecmax(abs(v(c_4) - v(m7s_4)))
-let vgs_m8 = vecmax(abs(v(rs4) - low_m8))
-let vgs_clamp = vecmax(abs(v(phs) - low_clamp_p))
-let vgs_clamp_n = vecmax(abs(v(phr) - low_clamp_n))
-let hv_vgs_max_v = vecmax(vgs_m1)
-foreach value vgs_m2 vgs_m3 vgs_m4 vgs_m5 vgs_m6 vgs_m7 vgs_m8 vgs_clamp vgs_clamp_n
-  if $value > hv_vgs_max_v
-    let hv_vgs_max_v = $value
+* hv gate stress
+* Each device's figure is the largest of |V_GS|, |V_GD| and |V_GB| over the
+* run, with the bulk on ground. Pixel a0 of the 40-event tile stands for the
+* pixels, since every other pixel sees the same row lines or a lower level.
+define larger(first, second) (first + second + abs(first - second))/2
+define stress(gate, drain, source) vecmax(larger(larger(abs(gate - drain), abs(gate - source)), abs(gate)))
+let hv_stress_m1_v = stress(v(vq), v(anode4), 0)
+let hv_stress_m2_v = stress(v(tg), v(x_4), v(p_4))
+let hv_stress_m3_v = stress(v(tgb), v(tgb), v(x_4))
+let hv_stress_m4_v = stress(v(rst4), v(vrst4), v(c_4))
+let hv_stress_m5_v = stress(v(anode4), v(c_4), v(x_4))
+let hv_stress_m6_v = stress(v(vg), v(p_4), v(vs))
+let hv_stress_m7_v = stress(v(c_4), v(vdd_pixel), v(m7s_4))
+let hv_stress_m8_v = stress(v(rs4), v(m7s_4), v(col))
+let hv_stress_cascode_v = stress(v(vbc), v(col), v(sink_4))
+let hv_stress_sink_v = stress(v(vbn), v(sink_4), 0)
+let hv_stress_clamp_p_v = stress(v(phs), v(hold_p), v(vcm))
+let hv_stress_clamp_n_v = stress(v(phr), v(hold_n), v(vcm))
+let hv_stress_lsb_clamp_p_v = stress(v(phs), v(lsbside_p), v(vcm))
+let hv_stress_lsb_clamp_n_v = stress(v(phr), v(lsbside_n), v(vcm))
+let hv_stress_v = 0
+foreach device m1 m2 m3 m4 m5 m6 m7 m8 cascode sink clamp_p clamp_n lsb_clamp_p lsb_clamp_n
+  let value = hv_stress_${device}_v
+  echo "hv_stress_${device}_v = $&value"
+  if value > hv_stress_v
+    let hv_stress_v = value
   end
 end
-echo "hv_vgs_max_v = $&hv_vgs_max_v"
+echo "hv_stress_v = $&hv_stress_v"
 .endc
 .end

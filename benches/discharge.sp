@@ -18,7 +18,7 @@ XBIAS vbn vbc vg vq vs vdd 0 filcount_bias
 * replica's drain-source voltage and only mismatch parts the two currents.
 EDRAIN drain_source 0 vg 0 1
 VSENSE drain_source drain 0
-XM6 drain vg vs 0 sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ pixel M6
+XM6 drain vg vs 0 sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ pixel M6
 
 .control
 op

@@ -24,16 +24,16 @@ XDC vbc vbc vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1 m=1 $ wide-swing cascode bia
 * returns P to V_S between events, and one drawn 4.5 sigma strong still takes
 * only a few percent of the step during the anode dwell.
 IG vdd vg {10*ig}
-XDG0 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG1 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG2 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG3 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG4 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG5 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG6 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG7 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG8 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
-XDG9 vg vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ unit of M6's size
+XDG0 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG1 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG2 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG3 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG4 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG5 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG6 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG7 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG8 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
+XDG9 vg vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ unit of M6's size
 
 * quench device, VQ
 IQ vdd vq {iq}

@@ -78,6 +78,10 @@ ICPA1 0 xtile.xa1.p DC 0 AC 0
 ICPB0 0 xtile.xb0.p DC 0 AC 0
 ICPB1 0 xtile.xb1.p DC 0 AC 0
 
+* AC drive of pixel a0's counter node and anode, for the step equation
+ICTA0 0 xtile.xa0.c DC 0 AC 0
+IANA0 0 anode_a0 DC 0 AC 0
+
 * ------------------------------------------------------------------------------
 * Row drivers, 1 kOhm and 1 ns edges
 * ------------------------------------------------------------------------------

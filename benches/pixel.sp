@@ -23,6 +23,10 @@
 * sigma of ln(I) of M6 against its replica, held by the discharge_spread row
 .param m6sigma=0.30
 
+* Part of M5's channel capacitance that the anode drives into X while M5
+* conducts, fitted once at tt from the charge through M5's drain.
+.param cch5=0.13f
+
 * C_P is read well above M6's corner, below 100 MHz, and well below the
 * pole of M2's channel with X, above 1 GHz.
 .param fcp=500meg
@@ -41,9 +45,11 @@
 .csparam row_rail={vrow}
 .csparam sigma={m6sigma}
 .csparam cp_frequency={fcp}
+.csparam channel_ff={cch5*1e15}
+.csparam vs_nominal={vsnom}
 
 .control
-save v(c_a0) v(p_a0) v(p_a1) v(p_b0) v(p_b1)
+save v(c_a0) v(p_a0) v(p_a1) v(p_b0) v(p_b1) v(x_a0) v(anode_a0) v(vs)
 
 * Values cross from one analysis plot to the next as variables.
 set slot = "$&slot_time"
@@ -83,6 +89,23 @@ echo "cp_a1_ff = $cp_a1"
 echo "cp_b0_ff = $cp_b0"
 echo "cp_b1_ff = $cp_b1"
 echo "cp_spread_pct = $&cp_spread_pct"
+
+* C_T and C_OV5 of pixel a0
+* C_T is read at C as C_P is at P. With M5 off, an AC drive of the anode
+* reaches P through the anode's whole coupling to X and P, so C_OV5 is C_P
+* times that ratio.
+alter icta0 acmag = 1
+ac lin 1 $&cp_frequency $&cp_frequency
+let ct_ff = imag(1/v(c_a0))/(2*pi*real(frequency))*1e15
+set ct_a0 = "$&ct_ff"
+alter icta0 acmag = 0
+alter iana0 acmag = 1
+ac lin 1 $&cp_frequency $&cp_frequency
+let cov5_ff = $cp_a0*real(v(p_a0)/v(anode_a0))
+set cov5_a0 = "$&cov5_ff"
+alter iana0 acmag = 0
+echo "ct_a0_ff = $ct_a0"
+echo "cov5_a0_ff = $cov5_a0"
 reset
 
 * ------------------------------------------------------------------------------
@@ -101,6 +124,45 @@ let step_mv = (c_start - c_end)/$events*1000
 let first_step_mv = (c_start - c_first)*1000
 echo "reference_step_mv = $&step_mv"
 echo "reference_first_step_mv = $&first_step_mv"
+
+* step equation against the run
+* V_T5 is V_EB less X's peak in the first event, so the equation's first
+* term is C_P times X's rise from V_S.
+let event_end = $first + 20n
+meas tran x_peak max v(x_a0) from=$first to=$&event_end
+meas tran anode_peak max v(anode_a0) from=$first to=$&event_end
+meas tran vs_level find v(vs) at=$&before_first
+let vt5_v = anode_peak - x_peak
+let equation_step_mv = ($cp_a0*(x_peak - vs_level) - $cov5_a0*anode_peak)/$ct_a0*1000
+let equation_error_pct = (equation_step_mv - step_mv)/step_mv*100
+echo "vt5_v = $&vt5_v"
+echo "anode_peak_v = $&anode_peak"
+echo "equation_step_mv = $&equation_step_mv"
+echo "equation_error_pct = $&equation_error_pct"
+set x_top = "$&x_peak"
+set vs_low = "$&vs_level"
+set anode_top = "$&anode_peak"
+set step_run = "$&step_mv"
+
+* corrected step equation
+* C_P falls as X rises, so it is read again with X and P at the middle of
+* their swing. While M5 conducts, the anode also charges X through part of
+* M5's channel capacitance, C_CH5, which the overlap term leaves out.
+let middle = (x_peak + vs_level)/2
+alter vvs dc = $&middle
+alter vtg dc = $&row_rail
+alter vtgb dc = 0
+alter icpa0 acmag = 1
+ac lin 1 $&cp_frequency $&cp_frequency
+let cp_middle_ff = imag(1/v(p_a0))/(2*pi*real(frequency))*1e15
+alter icpa0 acmag = 0
+alter vvs dc = $&vs_nominal
+echo "cp_middle_ff = $&cp_middle_ff"
+let corrected_step_mv = (cp_middle_ff*($x_top - $vs_low) - ($cov5_a0 + channel_ff)*$anode_top)/$ct_a0*1000
+let corrected_error_pct = (corrected_step_mv - $step_run)/$step_run*100
+echo "corrected_step_mv = $&corrected_step_mv"
+echo "corrected_error_pct = $&corrected_error_pct"
+reset
 set step_nominal = "$&step_mv"
 set first_nominal = "$&first_step_mv"
 

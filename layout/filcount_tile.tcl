@@ -165,7 +165,7 @@ rect metal1 3.55 11.14 3.75 12.4
 # Charge transfer amplifier and time gate
 fet m3 0.3 0.6 5.5 11.2 bottom 0
 fet m2 0.3 0.6 7.1 11.2 bottom 0
-fet m6 0.3 2.0 9.4 11.2 bottom 0
+fet m6 0.36 2.2 9.4 11.2 bottom 0
 fet m5 0.3 0.6 5.74 12.2 top 0
 
 # X and P, short and on Metal1 only
@@ -173,12 +173,13 @@ rect metal1 5.86 11.1 6.74 11.3
 rect metal1 6.2 11.1 6.4 12.28
 rect metal1 7.46 11.1 8.34 11.3
 
-# Gate and supply jumpers
+# Gate jumpers
+# M3's drain jumper lands on TGB beside its gate's, so no pixel device but
+# M7 meets the supply.
 rect metal1 4.65 11.12 5.14 11.28
-via1 4.8 11.2
-rect metal2 4.7 $line(vdd) 4.9 11.2
-via2 4.8 $line(vdd)
-rect metal2 4.19 [expr {$line(vdd) - 0.15}] 4.95 [expr {$line(vdd) + 0.15}]
+via1 4.85 11.2
+rect metal2 4.75 $line(tgb) 4.95 11.2
+via2 4.85 $line(tgb)
 foreach {x net} {5.5 tgb 7.1 tg 9.4 vg} {
     rect metal1 [expr {$x - 0.15}] 10.4 [expr {$x + 0.15}] 10.91
     via1 $x 10.55

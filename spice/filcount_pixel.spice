@@ -11,8 +11,10 @@ XM1 anode vq vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1 $ about 20 uA at VQ, sh
 * charge transfer amplifier
 XM5 c anode x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ small overlap, DIBL below 0.03 event
 XM2 x tg p vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ minimum channel charge, gate on row rail
-XM3 vdd tgb x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ holds X high, gate on row rail
-XM6 p vg vs vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ 0.6 um2 weak inversion at 5 nA
+* M3's drain joins its gate on TGB, a row line that never exceeds 3.3 V. Its
+* source still holds X at TGB less one threshold, as a drain on VDD did.
+XM3 tgb tgb x vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1 $ holds X high, gate on row rail
+XM6 p vg vs vss sg13_hv_nmos w=0.36u l=2.2u ng=1 m=1 $ 0.79 um2 holds ln(I) spread under 0.3 at ss_cold
 
 * counter capacitor and flushed reset
 XMC c vss cap_cmim w=12.1u l=10.65u $ 129 um2 for 193 fF, all that the 13 um pitch leaves
