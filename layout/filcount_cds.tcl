@@ -96,7 +96,7 @@ rect metal2 [expr {$column - 0.15}] 0 [expr {$column + 0.15}] $height
 set capx [expr {($width - 23.5) / 2.0}]
 set capy 6.5
 box values ${capx}um ${capy}um ${capx}um ${capy}um
-magic::gencell sg13g2::cap_cmim cs w 22.3 l 22.3
+magic::gencell sg13g2::cap_cmim cs w 22.3 l 22.3    ;# C_S, 746 fF of area and 3.6 fF of perimeter
 
 # Bottom plate to the column
 rect metal5 0.3 8.0 [expr {$capx + 0.1}] 9.0
@@ -108,7 +108,7 @@ stack colstack $column 8.5 metal2 metal5
 
 set clampx 6.0
 set clampy 4.6
-fet mc 0.6 0.6 $clampx $clampy
+fet mc 0.6 0.6 $clampx $clampy    ;# row-rail gate needs L of 0.6 um, settles to 0.1 LSB in 170 ns
 
 # Gate down to the clamp line
 rect metal1 [expr {$clampx - 0.15}] 3.65 [expr {$clampx + 0.15}] 4.16

@@ -88,8 +88,8 @@ rect metal2 [expr {$column - 0.15}] 0 [expr {$column + 0.15}] $height
 set row 7.0
 set cascodex 4.0
 set sinkx 10.0
-fet mc 4.0 1.0 $cascodex $row
-fet ms 8.0 2.0 $sinkx $row
+fet mc 4.0 1.0 $cascodex $row    ;# cascode, small overdrive for compliance
+fet ms 8.0 2.0 $sinkx $row       ;# sink, about 0.15 V overdrive, replica of VBN
 
 # Gates down to their bias lines
 gate $cascodex $row 4.0 $line(vbc)
