@@ -7,8 +7,9 @@ cds bench
 * 100 ns the column rises by 1 V, its step from the collapsed level between
 * rows to a signal level, and the hold node must return to VCM through the
 * clamp. The settling time runs from the step to the last time the hold
-* node is more than 0.1 LSB (32.5 uV) from VCM. The clamp opens at 400 ns, the signal sample,
-* and the hold node's step at the opening is the clamp's pedestal.
+* node is more than 0.1 LSB (32.5 uV) from VCM. The clamp opens at 400 ns,
+* the signal sample, and the hold node's step at the opening is the clamp's
+* pedestal.
 
 .options method=gear reltol=1e-4 num_threads=1
 .param vrow={min(vdd,3.3)}
