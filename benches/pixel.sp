@@ -25,7 +25,7 @@
 
 * Part of M5's channel capacitance that the anode drives into X while M5
 * conducts, fitted once at tt from the charge through M5's drain.
-.param cch5=0.13f
+.param cch5=0.15f
 
 * C_P is read well above M6's corner, below 100 MHz, and well below the
 * pole of M2's channel with X, above 1 GHz.
@@ -125,6 +125,9 @@ let first_step_mv = (c_start - c_first)*1000
 echo "reference_step_mv = $&step_mv"
 echo "reference_first_step_mv = $&first_step_mv"
 
+set step_nominal = "$&step_mv"
+set first_nominal = "$&first_step_mv"
+
 * step equation against the run
 * V_T5 is V_EB less X's peak in the first event, so the equation's first
 * term is C_P times X's rise from V_S.
@@ -163,8 +166,6 @@ let corrected_error_pct = (corrected_step_mv - $step_run)/$step_run*100
 echo "corrected_step_mv = $&corrected_step_mv"
 echo "corrected_error_pct = $&corrected_error_pct"
 reset
-set step_nominal = "$&step_mv"
-set first_nominal = "$&first_step_mv"
 
 * ------------------------------------------------------------------------------
 * First and second events with M6 4.5 sigma weak
