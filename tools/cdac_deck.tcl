@@ -74,6 +74,11 @@ RPHS phssrc phs 1k
 VPHR phrsrc 0 PWL(0 {vrow} 200n {vrow} 201n 0)
 RPHR phrsrc phr 1k
 
+* Sampler subcircuit
+* The CDAC's own sign-off lists only the CDAC as a cell, so the sampler comes
+* from its schematic here.
+.include $ROOT/spice/filcount_cds.spice
+
 * Device under test
 XCDSP col hold_p phs vcm 0 filcount_cds
 XCDSN col hold_n phr vcm 0 filcount_cds}

@@ -1,0 +1,509 @@
+# ==============================================================================
+# filcount_cdac.tcl  Draws one side's split CDAC with its drivers
+# ==============================================================================
+# The block is 26 um wide, the pitch of two pixel columns. The MSB array sits
+# above the bridge and the LSB array below it, each two units abreast with a
+# row of dummies at both ends. The drivers stand in a column on the left.
+#
+# Each array carries one TopMetal1 sheet over all its units, the hold node
+# over the MSB array and the LSB-side node over the LSB array, so that every
+# unit sees the same plate above it. Each bottom plate drops by Via4 to its
+# element's Metal4 line, which runs under the column of units. A line of each
+# element runs under each column, and a Metal3 jumper from the element's
+# switches joins the two lines under the plates.
+#
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/filcount_cdac.tcl
+# It writes build/layout/filcount_cdac.gds.
+
+set output build/layout/filcount_cdac.gds
+
+# Bridge from the extracted LSB-side capacitance
+# With 1.3 fF more on the LSB-side node than the schematic's estimate, the
+# 32-code transitions need this bridge to keep their error near zero.
+set bridge_w 5.88
+set bridge_l 5.89
+
+drc off
+
+# ------------------------------------------------------------------------------
+# Drawing helpers, all in microns
+# ------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A square of half-width h around (x, y).
+proc square {layer x y h} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Vias with their metal pads.
+proc via1 {x y} {
+    square metal1 $x $y 0.15
+    square metal2 $x $y 0.15
+    square via1 $x $y 0.1
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.15
+    square metal3 $x $y 0.15
+    square via2 $x $y 0.1
+}
+
+# Via3 and Via4 sit inside a line and a plate that both carry them.
+proc via3 {x y} {
+    square via3 $x $y 0.1
+}
+
+proc via4 {x y} {
+    square via4 $x $y 0.1
+}
+
+# TopVia1 with its Metal5 pad, under TopMetal1 drawn apart.
+proc via5 {x y} {
+    square metal5 $x $y 0.5
+    square via5 $x $y 0.31
+}
+
+# Lower-left corner of each generated device, from its origin.
+array set corner {
+    lv_nmos,0.15 {-0.435 -0.39}
+    lv_nmos,0.3  {-0.405 -0.425}
+    lv_nmos,0.6  {-0.405 -0.575}
+    lv_pmos,0.3  {-0.715 -0.555}
+    hv_nmos,0.3  {-0.64 -0.425}
+}
+
+# Pads of each device from its origin: gate height, source and drain offsets.
+array set pads {
+    lv_nmos,0.15 {0.235 0.285 -0.135}
+    lv_nmos,0.3  {0.275 0.255 -0.095}
+    lv_nmos,0.6  {0.425 0.255 -0.095}
+    lv_pmos,0.3  {0.275 0.255 -0.095}
+    hv_nmos,0.3  {0.275 0.49 -0.095}
+}
+
+# A device from the kit's generator with its origin at (x, y), gate contact
+# on top and only Metal1 on its pads.
+proc fet {name kind w l x y} {
+    global corner
+    lassign $corner($kind,$w) dx dy
+    set llx [expr {$x + $dx}]
+    set lly [expr {$y + $dy}]
+    box values ${llx}um ${lly}um ${llx}um ${lly}um
+    magic::gencell sg13g2::sg13_$kind $name w $w l $l nf 1 \
+        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+}
+
+# Substrate tie and well tie.
+proc ptap {x y} {
+    square psd $x $y 0.25
+    square psc $x $y 0.08
+    square metal1 $x $y 0.15
+}
+
+proc ntap {x y} {
+    square nsd $x $y 0.25
+    square nsc $x $y 0.08
+    square metal1 $x $y 0.15
+}
+
+# A via stack from the kit's generator, centred on (x, y).
+proc stack {name x y top} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::via $name metalbot metal1 metaltop $top
+    select cell $name
+    set size [box values]
+    set dx [expr {$x - ([lindex $size 0] + [lindex $size 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $size 1] + [lindex $size 3]) / 2.0}]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+set width  26.0
+set middle 13.0
+set gap    0.24
+
+# Rails on Metal2, left to right
+array set rail {vss 0.45 vdd_lv 1.05 vrefp 1.65 vrefn 2.25}
+
+# Driver column: devices, then one Metal2 column per signal
+set device_x 3.4
+array set column {d 4.4 comp 5.0 true 5.6 plate 6.2}
+
+# Units: capacitor side, plate side and pitch
+set lsb_size  4.0
+set lsb_plate 5.2
+set lsb_pitch [expr {$lsb_plate + $gap}]
+set msb_size  5.66
+set msb_plate 6.86
+set msb_pitch [expr {$msb_plate + $gap}]
+
+# Rows -1 and 16 of each array are dummies.
+set lsb_bottom 1.0
+proc lsb_y {row} {
+    global lsb_bottom lsb_pitch
+    return [expr {$lsb_bottom + ($row + 1) * $lsb_pitch}]
+}
+set lsb_top [expr {[lsb_y 16] + $lsb_plate}]
+
+# Bridge, its plate 0.3 um above the LSB array
+set bridge_plate_y [expr {$lsb_top + 0.3}]
+set bridge_top [expr {$bridge_plate_y + 0.6 + $bridge_l}]
+set bridge_middle [expr {$bridge_plate_y + 0.6 + $bridge_l / 2.0}]
+
+# The hold node reaches the bridge's bottom plate by TopVia1 on a tab above
+# it, 1.64 um clear of the bridge's own TopMetal1.
+set tab_via [expr {$bridge_top + 2.3}]
+set msb_bottom [expr {$tab_via + 0.8}]
+proc msb_y {row} {
+    global msb_bottom msb_pitch
+    return [expr {$msb_bottom + ($row + 1) * $msb_pitch}]
+}
+set msb_top [expr {[msb_y 16] + $msb_plate}]
+set height [expr {$msb_top + 1.0}]
+
+# Plate x of each column
+proc plate_x {array side} {
+    global middle lsb_plate msb_plate gap
+    set plate [expr {$array eq "lsb" ? $lsb_plate : $msb_plate}]
+    if {$side eq "left"} {
+        return [expr {$middle - $gap / 2.0 - $plate}]
+    }
+    return [expr {$middle + $gap / 2.0}]
+}
+
+# Lines under each column, outermost first
+set lines(msb) {13 12 11 10 9 8 7 6 5 vss}
+set lines(lsb) {4 3 2 1 0 vrefn vss}
+set first_line(msb) 6.4
+set first_line(lsb) 8.1
+proc line_x {array net side} {
+    global lines first_line width
+    set x [expr {$first_line($array) + 0.6 * [lsearch -exact $lines($array) $net]}]
+    return [expr {$side eq "left" ? $x : $width - $x}]
+}
+
+# ------------------------------------------------------------------------------
+# Placement of the units
+# ------------------------------------------------------------------------------
+
+# Thermometer and binary elements take pairs of rows {p, 15 - p} in both
+# columns, so each lies symmetric about the array's centre. Rows 7 and 8 hold
+# the two-unit element across the diagonal and the single units.
+set pairs(msb) {13 9 11 7 12 8 10}
+set pairs(lsb) {4 3 4 2 4 3 4}
+set centre(msb) {6 5 dummy 6}
+set centre(lsb) {1 0 vrefn 1}
+
+foreach array {msb lsb} {
+    for {set row 0} {$row < 16} {incr row} {
+        foreach side {left right} {
+            set pair [expr {min($row, 15 - $row)}]
+            if {$pair < 7} {
+                set place($array,$row,$side) [lindex $pairs($array) $pair]
+            }
+        }
+    }
+    lassign $centre($array) a b c d
+    set place($array,7,left) $a
+    set place($array,7,right) $b
+    set place($array,8,left) $c
+    set place($array,8,right) $d
+    foreach side {left right} {
+        set place($array,-1,$side) dummy
+        set place($array,16,$side) dummy
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Arrays
+# ------------------------------------------------------------------------------
+
+load filcount_cdac
+
+# A dummy unit, drawn here with its contact at the outer side so that the
+# sheet keeps clear of it. Both plates go to VSS. The contact is 2 um square
+# because the kit writes Vmim cuts only on its own 0.84 um grid.
+proc dummy {array x y side} {
+    global lsb_size msb_size
+    set size [expr {$array eq "lsb" ? $lsb_size : $msb_size}]
+    set plate [expr {$size + 1.2}]
+    set middle_y [expr {$y + $plate / 2.0}]
+    rect metal5 $x $y [expr {$x + $plate}] [expr {$y + $plate}]
+    rect mimcap [expr {$x + 0.6}] [expr {$y + 0.6}] \
+        [expr {$x + 0.6 + $size}] [expr {$y + 0.6 + $size}]
+    if {$side eq "left"} {
+        set contact [expr {$x + 0.6 + 1.2}]
+        set via [expr {$x - 0.5}]
+        rect metal5 [expr {$x - 1.0}] [expr {$middle_y - 0.82}] $x [expr {$middle_y + 0.82}]
+        rect metal6 [expr {$via - 0.82}] [expr {$middle_y - 1.0}] \
+            [expr {$contact + 1.0}] [expr {$middle_y + 1.0}]
+    } else {
+        set contact [expr {$x + $plate - 0.6 - 1.2}]
+        set via [expr {$x + $plate + 0.5}]
+        rect metal5 [expr {$x + $plate}] [expr {$middle_y - 0.82}] \
+            [expr {$x + $plate + 1.0}] [expr {$middle_y + 0.82}]
+        rect metal6 [expr {$contact - 1.0}] [expr {$middle_y - 1.0}] \
+            [expr {$via + 0.82}] [expr {$middle_y + 1.0}]
+    }
+    square mimcc $contact $middle_y 1.0
+    via5 $via $middle_y
+}
+
+foreach array {msb lsb} {
+    set size [expr {$array eq "lsb" ? $lsb_size : $msb_size}]
+    set plate [expr {$size + 1.2}]
+    for {set row -1} {$row <= 16} {incr row} {
+        set y [expr {$array eq "lsb" ? [lsb_y $row] : [msb_y $row]}]
+        set middle_y [expr {$y + $plate / 2.0}]
+        foreach side {left right} {
+            set x [plate_x $array $side]
+            set element $place($array,$row,$side)
+            if {$element eq "dummy"} {
+                dummy $array $x $y $side
+                set net vss
+            } else {
+                # Unit capacitor, its own instance
+                box values ${x}um ${y}um ${x}um ${y}um
+                magic::gencell sg13g2::cap_cmim ${array}_${row}_$side w $size l $size
+                set net $element
+            }
+            # Bottom plate to its element's line
+            via4 [line_x $array $net $side] $middle_y
+        }
+    }
+}
+
+# Lines under the columns, Metal4
+foreach array {msb lsb} {
+    if {$array eq "lsb"} {
+        set y1 [expr {[lsb_y -1] + 0.5}]
+        set y2 [expr {$lsb_top - 0.5}]
+    } else {
+        set y1 [expr {[msb_y -1] + 0.5}]
+        set y2 [expr {$msb_top - 0.5}]
+    }
+    foreach net $lines($array) {
+        foreach side {left right} {
+            set x [line_x $array $net $side]
+            rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Top plates
+# ------------------------------------------------------------------------------
+
+# Hold sheet over the MSB array, ending in the gap to each dummy row
+set left  [plate_x msb left]
+set right [expr {[plate_x msb right] + $msb_plate}]
+set sheet_bottom [expr {[msb_y 0] - $gap / 2.0}]
+set sheet_top    [expr {[msb_y 15] + $msb_plate + $gap / 2.0}]
+rect metal6 $left $sheet_bottom $right $sheet_top
+
+# Opening around the centre dummy's contact, 1.64 um clear of it
+set centre_y [expr {[msb_y 8] + $msb_plate / 2.0}]
+set opening [expr {$left + 0.6 + 2.2 + 1.64}]
+box values ${left}um [expr {$centre_y - 2.64}]um ${opening}um [expr {$centre_y + 2.64}]um
+erase metal6
+dummy msb $left [msb_y 8] left
+
+# Hold down to the bridge's bottom plate, and up to the block's edge
+rect metal6 12.0 [expr {$tab_via - 0.82}] 14.0 $sheet_bottom
+rect metal6 12.0 $sheet_top 14.0 $height
+
+# LSB-side sheet over the LSB array, and up to the bridge's top plate
+set left  [plate_x lsb left]
+set right [expr {[plate_x lsb right] + $lsb_plate}]
+set sheet_bottom [expr {[lsb_y 0] - $gap / 2.0}]
+set sheet_top    [expr {[lsb_y 15] + $lsb_plate + $gap / 2.0}]
+rect metal6 $left $sheet_bottom $right $sheet_top
+rect metal6 12.0 $sheet_top 14.0 [expr {$bridge_plate_y + 1.0}]
+
+# ------------------------------------------------------------------------------
+# Bridge
+# ------------------------------------------------------------------------------
+
+# Its top plate is the LSB side and its bottom plate the hold node, where
+# the bottom plate's own capacitance only scales the gain.
+set bridge_x [expr {$middle - ($bridge_w + 1.2) / 2.0}]
+box values ${bridge_x}um ${bridge_plate_y}um ${bridge_x}um ${bridge_plate_y}um
+magic::gencell sg13g2::cap_cmim bridge w $bridge_w l $bridge_l
+
+# Tab of the bottom plate with the hold node's TopVia1
+rect metal5 12.5 [expr {$bridge_top + 0.5}] 13.5 [expr {$tab_via + 0.5}]
+via5 $middle $tab_via
+
+# ------------------------------------------------------------------------------
+# Clamp of the LSB side
+# ------------------------------------------------------------------------------
+
+# The LSB side leaves the bridge on TopMetal1 to the left and drops to the
+# clamp's drain.
+set clamp_y [expr {$bridge_middle - 1.0}]
+set drop_x 5.4
+rect metal6 [expr {$drop_x - 0.82}] [expr {$clamp_y - 0.82}] \
+    [expr {$middle - 1.0}] [expr {$clamp_y + 0.82}]
+via5 $drop_x $clamp_y
+stack lsbstack $drop_x $clamp_y metal5
+
+fet mcl hv_nmos 0.3 0.6 $device_x $clamp_y
+lassign $pads(hv_nmos,0.3) gate_y pad_x pad_y
+rect metal1 [expr {$device_x + $pad_x - 0.13}] [expr {$clamp_y + $pad_y - 0.1}] \
+    $drop_x [expr {$clamp_y + $pad_y + 0.1}]
+rect metal1 [expr {$device_x - 0.15}] [expr {$clamp_y + $gate_y - 0.08}] \
+    [expr {$device_x + 0.15}] [expr {$clamp_y + $gate_y + 0.6}]
+rect metal1 2.7 [expr {$clamp_y + $pad_y - 0.1}] \
+    [expr {$device_x - $pad_x + 0.13}] [expr {$clamp_y + $pad_y + 0.1}]
+
+# Its body tie, thick-oxide like the device
+set tie_y [expr {$clamp_y - 1.2}]
+rect hvpsd [expr {$device_x - 0.25}] [expr {$tie_y - 0.25}] \
+    [expr {$device_x + 0.25}] [expr {$tie_y + 0.25}]
+rect hvpsc [expr {$device_x - 0.08}] [expr {$tie_y - 0.08}] \
+    [expr {$device_x + 0.08}] [expr {$tie_y + 0.08}]
+rect metal1 $rail(vss) [expr {$tie_y - 0.1}] [expr {$device_x + 0.15}] [expr {$tie_y + 0.1}]
+via1 $rail(vss) $tie_y
+
+# ------------------------------------------------------------------------------
+# Drivers
+# ------------------------------------------------------------------------------
+
+# Switch width of each element, as in the schematic
+array set switch {
+    13 0.6 12 0.6 11 0.6 10 0.6 9 0.6 8 0.6 7 0.6 6 0.3 5 0.15
+    4 0.6 3 0.6 2 0.3 1 0.15 0 0.15
+}
+
+# A device's source to a rail, its drain and gate to columns.
+proc wire {kind w x y source drain gate} {
+    global pads rail column
+    lassign $pads($kind,$w) gate_y pad_x pad_y
+    # Source to its rail
+    set sy [expr {$y + $pad_y}]
+    rect metal1 $rail($source) [expr {$sy - 0.1}] [expr {$x - $pad_x + 0.13}] [expr {$sy + 0.1}]
+    via1 $rail($source) $sy
+    # Drain to its column
+    rect metal1 [expr {$x + $pad_x - 0.13}] [expr {$sy - 0.1}] $column($drain) [expr {$sy + 0.1}]
+    via1 $column($drain) $sy
+    # Gate to its column, the via raised clear of the drain's path
+    set gy [expr {$y + $gate_y}]
+    rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.1}] $column($gate) [expr {$gy + 0.1}]
+    via1 $column($gate) [expr {$gy + 0.1}]
+}
+
+# One driver: two inverters and the two switches of control k, the plate
+# jumper at height y.
+proc driver {k y array} {
+    global device_x column rail switch width
+    set x $device_x
+    set base [expr {$y - 1.8}]
+    set w $switch($k)
+
+    # Substrate tie
+    ptap $x [expr {$base + 0.2}]
+    rect metal1 $rail(vss) [expr {$base + 0.1}] $x [expr {$base + 0.3}]
+    via1 $rail(vss) [expr {$base + 0.2}]
+
+    # Switches to VREFN and VREFP
+    fet sn$k lv_nmos $w 0.13 $x [expr {$base + 1.2}]
+    wire lv_nmos $w $x [expr {$base + 1.2}] vrefn plate comp
+    fet sp$k lv_nmos $w 0.13 $x [expr {$base + 2.6}]
+    wire lv_nmos $w $x [expr {$base + 2.6}] vrefp plate true
+
+    # Inverters
+    fet na$k lv_nmos 0.15 0.13 $x [expr {$base + 3.8}]
+    wire lv_nmos 0.15 $x [expr {$base + 3.8}] vss comp d
+    fet nb$k lv_nmos 0.15 0.13 $x [expr {$base + 4.8}]
+    wire lv_nmos 0.15 $x [expr {$base + 4.8}] vss true comp
+    fet pa$k lv_pmos 0.3 0.13 $x [expr {$base + 6.4}]
+    wire lv_pmos 0.3 $x [expr {$base + 6.4}] vdd_lv comp d
+    fet pb$k lv_pmos 0.3 0.13 $x [expr {$base + 7.4}]
+    wire lv_pmos 0.3 $x [expr {$base + 7.4}] vdd_lv true comp
+
+    # Well and its tie
+    rect nwell [expr {$x - 0.8}] [expr {$base + 5.75}] [expr {$x + 0.8}] [expr {$base + 8.95}]
+    ntap $x [expr {$base + 8.5}]
+    rect metal1 $rail(vdd_lv) [expr {$base + 8.4}] $x [expr {$base + 8.6}]
+    via1 $rail(vdd_lv) [expr {$base + 8.5}]
+
+    # Signal columns
+    foreach {net y1 y2} [list \
+        d     [expr {$base + 3.8}] [expr {$base + 6.8}] \
+        comp  [expr {$base + 1.5}] [expr {$base + 7.8}] \
+        true  [expr {$base + 2.9}] [expr {$base + 7.4}] \
+        plate [expr {$base + 1.0}] [expr {$base + 2.6}]] {
+        rect metal2 [expr {$column($net) - 0.15}] $y1 [expr {$column($net) + 0.15}] $y2
+    }
+
+    # Control in on Metal3 from the block's edge
+    set yin [expr {$base + 5.5}]
+    rect metal3 0 [expr {$yin - 0.15}] [expr {$column(d) + 0.15}] [expr {$yin + 0.15}]
+    via2 $column(d) $yin
+    box values 0.2um ${yin}um 0.2um ${yin}um
+    label d$k c metal3
+
+    # Plate jumper under both columns
+    jumper $array $k $column(plate) $y
+}
+
+# A Metal3 jumper at height y from x to both lines of a net.
+proc jumper {array net x y} {
+    set far [line_x $array $net right]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$far + 0.15}] [expr {$y + 0.15}]
+    via2 $x $y
+    via3 [line_x $array $net left] $y
+    via3 $far $y
+}
+
+# MSB drivers on every second row, LSB drivers on every third
+foreach k {13 12 11 10 9 8 7 6 5} row {-1 1 3 5 7 9 11 13 15} {
+    driver $k [expr {[msb_y $row] + $msb_plate / 2.0}] msb
+}
+foreach k {4 3 2 1 0} row {1 4 7 10 13} {
+    driver $k [expr {[lsb_y $row] + $lsb_plate / 2.0}] lsb
+}
+
+# Steady lines from their rails
+jumper msb vss $rail(vss) [expr {[msb_y 16] + $msb_plate / 2.0}]
+jumper lsb vss $rail(vss) [expr {[lsb_y -1] + $lsb_plate / 2.0}]
+jumper lsb vrefn $rail(vrefn) [expr {[lsb_y 16] + $lsb_plate / 2.0}]
+
+# Rails
+foreach net {vss vdd_lv vrefp vrefn} {
+    rect metal2 [expr {$rail($net) - 0.15}] 0 [expr {$rail($net) + 0.15}] $height
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+proc port {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+foreach net {vss vdd_lv vrefp vrefn} {
+    port $net metal2 $rail($net) 0.5
+}
+port hold metal6 $middle [expr {$height - 0.5}]
+port clamp metal1 $device_x [expr {$clamp_y + 0.7}]
+port vcm metal1 2.8 [expr {$clamp_y - 0.095}]
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+puts "filcount_cdac: $width um by [format %.2f $height] um"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
