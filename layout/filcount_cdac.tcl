@@ -328,7 +328,8 @@ set right [expr {[plate_x lsb right] + $lsb_plate}]
 set sheet_bottom [expr {[lsb_y 0] - $gap / 2.0}]
 set sheet_top    [expr {[lsb_y 15] + $lsb_plate + $gap / 2.0}]
 rect metal6 $left $sheet_bottom $right $sheet_top
-rect metal6 12.0 $sheet_top 14.0 [expr {$bridge_plate_y + 1.0}]
+# The neck is narrower here, 1.64 um clear of the dummies' contacts.
+rect metal6 12.18 $sheet_top 13.82 [expr {$bridge_plate_y + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Bridge
@@ -363,7 +364,7 @@ rect metal1 [expr {$device_x + $pad_x - 0.13}] [expr {$clamp_y + $pad_y - 0.1}] 
     $drop_x [expr {$clamp_y + $pad_y + 0.1}]
 rect metal1 [expr {$device_x - 0.15}] [expr {$clamp_y + $gate_y - 0.08}] \
     [expr {$device_x + 0.15}] [expr {$clamp_y + $gate_y + 0.6}]
-rect metal1 2.7 [expr {$clamp_y + $pad_y - 0.1}] \
+rect metal1 2.5 [expr {$clamp_y + $pad_y - 0.1}] \
     [expr {$device_x - $pad_x + 0.13}] [expr {$clamp_y + $pad_y + 0.1}]
 
 # Its body tie, thick-oxide like the device
@@ -391,14 +392,14 @@ proc wire {kind w x y source drain gate} {
     lassign $pads($kind,$w) gate_y pad_x pad_y
     # Source to its rail
     set sy [expr {$y + $pad_y}]
-    rect metal1 $rail($source) [expr {$sy - 0.1}] [expr {$x - $pad_x + 0.13}] [expr {$sy + 0.1}]
+    rect metal1 $rail($source) [expr {$sy - 0.08}] [expr {$x - $pad_x + 0.13}] [expr {$sy + 0.08}]
     via1 $rail($source) $sy
     # Drain to its column
-    rect metal1 [expr {$x + $pad_x - 0.13}] [expr {$sy - 0.1}] $column($drain) [expr {$sy + 0.1}]
+    rect metal1 [expr {$x + $pad_x - 0.13}] [expr {$sy - 0.08}] $column($drain) [expr {$sy + 0.08}]
     via1 $column($drain) $sy
     # Gate to its column, the via raised clear of the drain's path
     set gy [expr {$y + $gate_y}]
-    rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.1}] $column($gate) [expr {$gy + 0.1}]
+    rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] $column($gate) [expr {$gy + 0.08}]
     via1 $column($gate) [expr {$gy + 0.1}]
 }
 
@@ -428,20 +429,20 @@ proc driver {k y array} {
     wire lv_nmos 0.15 $x [expr {$base + 4.8}] vss true comp
     fet pa$k lv_pmos 0.3 0.13 $x [expr {$base + 6.4}]
     wire lv_pmos 0.3 $x [expr {$base + 6.4}] vdd_lv comp d
-    fet pb$k lv_pmos 0.3 0.13 $x [expr {$base + 7.4}]
-    wire lv_pmos 0.3 $x [expr {$base + 7.4}] vdd_lv true comp
+    fet pb$k lv_pmos 0.3 0.13 $x [expr {$base + 7.5}]
+    wire lv_pmos 0.3 $x [expr {$base + 7.5}] vdd_lv true comp
 
     # Well and its tie
-    rect nwell [expr {$x - 0.8}] [expr {$base + 5.75}] [expr {$x + 0.8}] [expr {$base + 8.95}]
-    ntap $x [expr {$base + 8.5}]
-    rect metal1 $rail(vdd_lv) [expr {$base + 8.4}] $x [expr {$base + 8.6}]
-    via1 $rail(vdd_lv) [expr {$base + 8.5}]
+    rect nwell [expr {$x - 0.8}] [expr {$base + 5.75}] [expr {$x + 0.8}] [expr {$base + 9.15}]
+    ntap $x [expr {$base + 8.6}]
+    rect metal1 $rail(vdd_lv) [expr {$base + 8.5}] $x [expr {$base + 8.7}]
+    via1 $rail(vdd_lv) [expr {$base + 8.6}]
 
     # Signal columns
     foreach {net y1 y2} [list \
         d     [expr {$base + 3.8}] [expr {$base + 6.8}] \
-        comp  [expr {$base + 1.5}] [expr {$base + 7.8}] \
-        true  [expr {$base + 2.9}] [expr {$base + 7.4}] \
+        comp  [expr {$base + 1.5}] [expr {$base + 7.9}] \
+        true  [expr {$base + 2.9}] [expr {$base + 7.5}] \
         plate [expr {$base + 1.0}] [expr {$base + 2.6}]] {
         rect metal2 [expr {$column($net) - 0.15}] $y1 [expr {$column($net) + 0.15}] $y2
     }
