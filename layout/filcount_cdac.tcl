@@ -7,10 +7,14 @@
 #
 # Each array carries one TopMetal1 sheet over all its units, the hold node
 # over the MSB array and the LSB-side node over the LSB array, so that every
-# unit sees the same plate above it. Each bottom plate drops by Via4 to its
-# element's Metal4 line, which runs under the column of units. A line of each
-# element runs under each column, and a Metal3 jumper from the element's
-# switches joins the two lines under the plates.
+# unit sees the same plate above it. Each bottom plate drops to its element's
+# Metal3 line, which runs under the column of units. A line of each element
+# runs under each column, and a Metal2 jumper from the element's switches
+# joins the two lines under the plates.
+#
+# The sheet sees the lines through every gap between plates, the same length
+# of line for an element of one unit as for one of four. Metal4 strips on VSS
+# under every gap shield the lines, so no element gains weight from its line.
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/filcount_cdac.tcl
@@ -18,9 +22,10 @@
 
 set output build/layout/filcount_cdac.gds
 
-# Bridge from the extracted LSB-side capacitance
-# With 1.3 fF more on the LSB-side node than the schematic's estimate, the
-# 32-code transitions need this bridge to keep their error near zero.
+# Bridge, sized on the extracted LSB side
+# In extraction the LSB side carries 13.5 fF to steady nets and 0.5 fF to
+# each unit's bottom plate. This size puts the 32-code transitions within
+# 0.04 LSB at the typical corner, each step of 0.01 um moving them 0.05 LSB.
 set bridge_w 5.88
 set bridge_l 5.89
 
@@ -60,6 +65,13 @@ proc via3 {x y} {
 
 proc via4 {x y} {
     square via4 $x $y 0.1
+}
+
+# A bottom plate down to its line, past the shield level.
+proc drop {x y} {
+    square metal4 $x $y 0.2
+    square via4 $x $y 0.1
+    square via3 $x $y 0.1
 }
 
 # TopVia1 with its Metal5 pad, under TopMetal1 drawn apart.
@@ -182,8 +194,8 @@ proc plate_x {array side} {
 }
 
 # Lines under each column, outermost first
-set lines(msb) {13 12 11 10 9 8 7 6 5 vss}
-set lines(lsb) {4 3 2 1 0 vrefn vss}
+set lines(msb) {13 12 11 10 9 8 7 6 5}
+set lines(lsb) {4 3 2 1 0 vrefn}
 set first_line(msb) 6.4
 set first_line(lsb) 8.1
 proc line_x {array net side} {
@@ -269,35 +281,48 @@ foreach array {msb lsb} {
             set x [plate_x $array $side]
             set element $place($array,$row,$side)
             if {$element eq "dummy"} {
+                # Dummy plate down to the shield strip in its gap
                 dummy $array $x $y $side
-                set net vss
-            } else {
-                # Unit capacitor, its own instance
-                box values ${x}um ${y}um ${x}um ${y}um
-                magic::gencell sg13g2::cap_cmim ${array}_${row}_$side w $size l $size
-                set net $element
+                if {$row < 0} {
+                    via4 [expr {$x + $plate / 2.0}] [expr {$y + $plate - 0.19}]
+                } else {
+                    via4 [expr {$x + $plate / 2.0}] [expr {$y + 0.19}]
+                }
+                continue
             }
+            # Unit capacitor, its own instance
+            box values ${x}um ${y}um ${x}um ${y}um
+            magic::gencell sg13g2::cap_cmim ${array}_${row}_$side w $size l $size
             # Bottom plate to its element's line
-            via4 [line_x $array $net $side] $middle_y
+            drop [line_x $array $element $side] $middle_y
         }
     }
 }
 
-# Lines under the columns, Metal4
+# Lines under the columns, Metal3, and shield strips on VSS, Metal4
 foreach array {msb lsb} {
     if {$array eq "lsb"} {
-        set y1 [expr {[lsb_y -1] + 0.5}]
-        set y2 [expr {$lsb_top - 0.5}]
+        set plate $lsb_plate
+        set y1 [lsb_y -1]
+        set y2 $lsb_top
     } else {
-        set y1 [expr {[msb_y -1] + 0.5}]
-        set y2 [expr {$msb_top - 0.5}]
+        set plate $msb_plate
+        set y1 [msb_y -1]
+        set y2 $msb_top
     }
     foreach net $lines($array) {
         foreach side {left right} {
             set x [line_x $array $net $side]
-            rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            rect metal3 [expr {$x - 0.15}] [expr {$y1 + 0.5}] [expr {$x + 0.15}] [expr {$y2 - 0.5}]
         }
     }
+    set left  [plate_x $array left]
+    set right [expr {[plate_x $array right] + $plate}]
+    for {set row -1} {$row < 16} {incr row} {
+        set y [expr {($array eq "lsb" ? [lsb_y $row] : [msb_y $row]) + $plate + $gap / 2.0}]
+        rect metal4 $left [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+    }
+    rect metal4 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] $y2
 }
 
 # ------------------------------------------------------------------------------
@@ -458,13 +483,21 @@ proc driver {k y array} {
     jumper $array $k $column(plate) $y
 }
 
-# A Metal3 jumper at height y from x to both lines of a net.
+# A Metal2 jumper at height y from x to both lines of a net.
 proc jumper {array net x y} {
     set far [line_x $array $net right]
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$far + 0.15}] [expr {$y + 0.15}]
-    via2 $x $y
-    via3 [line_x $array $net left] $y
-    via3 $far $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$far + 0.15}] [expr {$y + 0.15}]
+    via2 [line_x $array $net left] $y
+    via2 $far $y
+}
+
+# From a rail over the others on Metal3, then down before the lines.
+set turn 5.8
+proc from_rail {net y} {
+    global rail turn
+    rect metal3 [expr {$rail($net) - 0.15}] [expr {$y - 0.15}] [expr {$turn + 0.15}] [expr {$y + 0.15}]
+    via2 $rail($net) $y
+    via2 $turn $y
 }
 
 # MSB drivers on every second row, LSB drivers on every third
@@ -475,10 +508,19 @@ foreach k {4 3 2 1 0} row {1 4 7 10 13} {
     driver $k [expr {[lsb_y $row] + $lsb_plate / 2.0}] lsb
 }
 
-# Steady lines from their rails
-jumper msb vss $rail(vss) [expr {[msb_y 16] + $msb_plate / 2.0}]
-jumper lsb vss $rail(vss) [expr {[lsb_y -1] + $lsb_plate / 2.0}]
-jumper lsb vrefn $rail(vrefn) [expr {[lsb_y 16] + $lsb_plate / 2.0}]
+# The dummy's line from VREFN
+set y [expr {[lsb_y 16] + $lsb_plate / 2.0}]
+from_rail vrefn $y
+jumper lsb vrefn $turn $y
+
+# Shields from VSS, up at the middle strip
+foreach y [list [expr {[msb_y 16] + $msb_plate / 2.0}] [expr {[lsb_y -1] + $lsb_plate / 2.0}]] {
+    from_rail vss $y
+    rect metal2 [expr {$turn - 0.15}] [expr {$y - 0.15}] [expr {$middle + 0.15}] [expr {$y + 0.15}]
+    via2 $middle $y
+    square metal3 $middle $y 0.2
+    via3 $middle $y
+}
 
 # Rails
 foreach net {vss vdd_lv vrefp vrefn} {
