@@ -1,9 +1,10 @@
 # ==============================================================================
 # filcount_cdac.tcl  Draws one side's split CDAC with its drivers
 # ==============================================================================
-# The block is 26 um wide, the pitch of two pixel columns. The MSB array sits
-# above the bridge and the LSB array below it, each two units abreast with a
-# row of dummies at both ends. The drivers stand in a column on the left.
+# The block fits the 26 um readout strip, the pitch of two pixel columns, with
+# its arrays centred at x = 13 um. As drawn it is 21.3 um wide. The MSB array
+# sits above the bridge and the LSB array below it, each two units abreast
+# with a row of dummies at both ends. The drivers stand in a column on the left.
 #
 # Each array carries one TopMetal1 sheet over all its units, the hold node
 # over the MSB array and the LSB-side node over the LSB array, so that every
@@ -23,9 +24,10 @@
 set output build/layout/filcount_cdac.gds
 
 # Bridge, sized on the extracted LSB side
-# In extraction the LSB side carries 13.5 fF to steady nets and 0.5 fF to
-# each unit's bottom plate. This size puts the 32-code transitions within
-# 0.04 LSB at the typical corner, each step of 0.01 um moving them 0.05 LSB.
+# In extraction the LSB side carries 12.5 fF to steady nets, 0.8 fF to the
+# hold node and 0.5 fF to each unit's bottom plate. This size puts the 32-code
+# transitions within 0.04 LSB at the typical corner, and each 0.01 um of
+# length moves them by about 0.05 LSB.
 set bridge_w 5.88
 set bridge_l 5.89
 
@@ -89,7 +91,8 @@ array set corner {
     hv_nmos,0.3  {-0.64 -0.425}
 }
 
-# Pads of each device from its origin: gate height, source and drain offsets.
+# Pads of each device from its origin, as the gate pad's height and the
+# source and drain pads' offset in x and height.
 array set pads {
     lv_nmos,0.15 {0.235 0.285 -0.135}
     lv_nmos,0.3  {0.275 0.255 -0.095}
@@ -147,11 +150,11 @@ set gap    0.24
 # Rails on Metal2, left to right
 array set rail {vss 0.45 vdd_lv 1.05 vrefp 1.65 vrefn 2.25}
 
-# Driver column: devices, then one Metal2 column per signal
+# Driver devices, then one Metal2 column for each signal
 set device_x 3.4
 array set column {d 4.4 comp 5.0 true 5.6 plate 6.2}
 
-# Units: capacitor side, plate side and pitch
+# Capacitor side, plate side and pitch of the units
 set lsb_size  4.0
 set lsb_plate 5.2
 set lsb_pitch [expr {$lsb_plate + $gap}]
@@ -210,7 +213,9 @@ proc line_x {array net side} {
 
 # Thermometer and binary elements take pairs of rows {p, 15 - p} in both
 # columns, so each lies symmetric about the array's centre. Rows 7 and 8 hold
-# the two-unit element across the diagonal and the single units.
+# the two-unit element across the diagonal and the single units beside it.
+# The last place there is a dummy in the MSB array and the unit to VREFN in
+# the LSB array.
 set pairs(msb) {13 9 11 7 12 8 10}
 set pairs(lsb) {4 3 4 2 4 3 4}
 set centre(msb) {6 5 dummy 6}
@@ -428,8 +433,8 @@ proc wire {kind w x y source drain gate} {
     via1 $column($gate) [expr {$gy + 0.1}]
 }
 
-# One driver: two inverters and the two switches of control k, the plate
-# jumper at height y.
+# The two inverters and two switches of control k, with the plate jumper at
+# height y.
 proc driver {k y array} {
     global device_x column rail switch width
     set x $device_x
@@ -508,7 +513,7 @@ foreach k {4 3 2 1 0} row {1 4 7 10 13} {
     driver $k [expr {[lsb_y $row] + $lsb_plate / 2.0}] lsb
 }
 
-# The dummy's line from VREFN
+# Line of the unit to VREFN
 set y [expr {[lsb_y 16] + $lsb_plate / 2.0}]
 from_rail vrefn $y
 jumper lsb vrefn $turn $y
@@ -546,7 +551,7 @@ port vcm metal1 2.8 [expr {$clamp_y - 0.095}]
 # Output
 # ------------------------------------------------------------------------------
 
-puts "filcount_cdac: $width um by [format %.2f $height] um"
+puts "filcount_cdac: [format %.2f $height] um high"
 file mkdir [file dirname $output]
 gds write $output
 quit -noprompt

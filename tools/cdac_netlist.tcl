@@ -43,7 +43,7 @@ puts {* ========================================================================
 
 * Bridge and LSB-side node
 * 32 LSB units on the LSB side must weigh one MSB unit at the hold node. In the
-* drawn block's extraction the LSB side carries 13.5 fF to steady nets, and each
+* drawn block's extraction the LSB side carries 12.5 fF to steady nets, and each
 * femtofarad of it moves the 32-code transitions by about 0.04 LSB.
 XCB lsbside hold cap_cmim w=5.88u l=5.89u        $ 52.9 fF, sized on the extracted LSB side, bottom plate on the hold node
 * The LSB-side node has no other DC path, so it is clamped with its hold node.
