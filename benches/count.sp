@@ -348,14 +348,34 @@ let hv_stress_clamp_p_v = stress(v(phs), v(hold_p), v(vcm))
 let hv_stress_clamp_n_v = stress(v(phr), v(hold_n), v(vcm))
 let hv_stress_lsb_clamp_p_v = stress(v(phs), v(lsbside_p), v(vcm))
 let hv_stress_lsb_clamp_n_v = stress(v(phr), v(lsbside_n), v(vcm))
-let hv_stress_v = 0
-foreach device m1 m2 m3 m4 m5 m6 m7 m8 cascode sink clamp_p clamp_n lsb_clamp_p lsb_clamp_n
-  let value = hv_stress_${device}_v
-  echo "hv_stress_${device}_v = $&value"
-  if value > hv_stress_v
-    let hv_stress_v = value
-  end
-end
+let hv_stress_v = hv_stress_m1_v
+let hv_stress_v = larger(hv_stress_v, hv_stress_m2_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_m3_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_m4_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_m5_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_m6_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_m7_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_m8_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_cascode_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_sink_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_clamp_p_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_clamp_n_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_lsb_clamp_p_v)
+let hv_stress_v = larger(hv_stress_v, hv_stress_lsb_clamp_n_v)
+echo "hv_stress_m1_v = $&hv_stress_m1_v"
+echo "hv_stress_m2_v = $&hv_stress_m2_v"
+echo "hv_stress_m3_v = $&hv_stress_m3_v"
+echo "hv_stress_m4_v = $&hv_stress_m4_v"
+echo "hv_stress_m5_v = $&hv_stress_m5_v"
+echo "hv_stress_m6_v = $&hv_stress_m6_v"
+echo "hv_stress_m7_v = $&hv_stress_m7_v"
+echo "hv_stress_m8_v = $&hv_stress_m8_v"
+echo "hv_stress_cascode_v = $&hv_stress_cascode_v"
+echo "hv_stress_sink_v = $&hv_stress_sink_v"
+echo "hv_stress_clamp_p_v = $&hv_stress_clamp_p_v"
+echo "hv_stress_clamp_n_v = $&hv_stress_clamp_n_v"
+echo "hv_stress_lsb_clamp_p_v = $&hv_stress_lsb_clamp_p_v"
+echo "hv_stress_lsb_clamp_n_v = $&hv_stress_lsb_clamp_n_v"
 echo "hv_stress_v = $&hv_stress_v"
 .endc
 .end

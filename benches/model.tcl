@@ -195,12 +195,14 @@ proc read_figures {log names} {
 # ------------------------------------------------------------------------------
 
 # Each capacitor of the CDAC and the sampler is taken by the nets it joins:
-# hold to plate k or LSB side to plate k is element dk, LSB side to hold the
-# bridge, LSB side to VREFN the dummy, LSB side to ground the parasitic,
-# hold to ground the top-plate wiring, and hold to the column the sampling
-# capacitor. Every capacitor is copied alone onto a source of its own, so
-# each keeps its own mismatch draw.
-proc element_of {cell first second} {
+# hold to an MSB plate k or LSB side to an LSB plate k is element dk, LSB
+# side to hold the bridge, the LSB unit on VREFN the dummy, anything else on
+# the LSB side the parasitic, anything else on the hold node the top-plate
+# load, and hold to the column the sampling capacitor. An extracted wire
+# capacitance (a C line) joins the element of its nets, and one that touches
+# neither node is left out. Every capacitor is copied alone onto a source of
+# its own, so each keeps its own mismatch draw.
+proc element_of {cell first second wire} {
     set nets [lsort [list $first $second]]
     if {$cell eq "filcount_cds"} {
         if {$nets eq {col hold}} {
@@ -210,14 +212,22 @@ proc element_of {cell first second} {
     }
     foreach net $nets {
         if {[regexp {^plate([0-9]+)$} $net -> k]} {
-            return d$k
+            if {("hold" in $nets && $k >= 5) || ("lsbside" in $nets && $k < 5)} {
+                return d$k
+            }
         }
     }
-    switch -- $nets {
-        {hold lsbside}   { return bridge }
-        {lsbside vrefn}  { return dummy }
-        {lsbside vss}    { return parasitic }
-        {hold vss}       { return top }
+    if {$nets eq {hold lsbside}} {
+        return bridge
+    }
+    if {$nets eq {lsbside vrefn} && !$wire} {
+        return dummy
+    }
+    if {"lsbside" in $nets} {
+        return parasitic
+    }
+    if {"hold" in $nets} {
+        return top
     }
     return ""
 }
@@ -228,16 +238,25 @@ proc capacitors {} {
     foreach cell {filcount_cdac filcount_cds} {
         foreach line [subcircuit $netlist_text $cell] {
             set words [regexp -all -inline {\S+} $line]
-            set model [lindex $words 3]
-            if {$model ni {cap_cmim cparasitic}} continue
-            lassign $words name first second
-            set element [element_of $cell $first $second]
+            lassign $words name first second model
+            set wire [string match -nocase c* $name]
+            if {!$wire && $model ni {cap_cmim cparasitic}} continue
+            # Dummy units drawn with both plates on VSS hold no charge.
+            if {$first eq $second} continue
+            set element [element_of $cell $first $second $wire]
+            if {$element eq "" && $wire} continue
             if {$element eq ""} {
                 error "capacitor $name of $cell joins $first and $second, which no element does"
             }
+            if {$wire} {
+                set parameters [list C $model]
+                set model C
+            } else {
+                set parameters [lrange $words 4 end]
+            }
             # The column places each CDAC and each sampler once a side.
             foreach side {p n} {
-                lappend found [list $side $element $model [lrange $words 4 end]]
+                lappend found [list $side $element $model $parameters]
             }
         }
     }
@@ -252,7 +271,11 @@ proc write_capacitance_deck {found} {
     foreach capacitor $found {
         lassign $capacitor side element model parameters
         append text "V$index t$index 0 DC 0 AC 1\n"
-        append text "XC$index t$index 0 $model $parameters\n"
+        if {$model eq "C"} {
+            append text "C$index t$index 0 [lindex $parameters 1]\n"
+        } else {
+            append text "XC$index t$index 0 $model $parameters\n"
+        }
         incr index
     }
     append text "\n.control\nac lin 1 1meg 1meg\n"
@@ -283,8 +306,14 @@ proc measure_capacitances {} {
         dict set sums $key [expr {$sum + [dict get $values capacitance_$i]}]
         incr i
     }
+    # A schematic CDAC carries no wiring, so its parasitic and top loads are 0.
     foreach side {p n} {
-        foreach element {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 bridge dummy parasitic top sample} {
+        foreach element {parasitic top} {
+            if {![dict exists $sums [list $side $element]]} {
+                dict set sums [list $side $element] 0.0
+            }
+        }
+        foreach element {d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 bridge dummy sample} {
             if {![dict exists $sums [list $side $element]]} {
                 fail "the netlist has no capacitor for element $element of side $side"
             }
