@@ -22,8 +22,12 @@ XNB2 evaluate evaluate_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1          $
 XPB2 evaluate evaluate_b vdd_lv vdd_lv sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1    $ sub-ns edges on about 20 fF
 
 * Input pair and tail
-XM1 left_drain inp tail vss sg13_lv_nmos w=18u l=0.4u ng=1 m=1    $ wide for gm/Id near 23, 7.2 um2 for about 1.2 mV offset sigma
-XM2 right_drain inn tail vss sg13_lv_nmos w=18u l=0.4u ng=1 m=1   $ matched to XM1
+* Each input is two 9 um fingers, placed in a common-centroid row XM1A XM2A
+* XM2B XM1B, and each finger draws its own mismatch.
+XM1A left_drain inp tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1    $ 18 um a side for gm/Id near 23, 2.9 mV sigma in 30 samples at tt
+XM1B left_drain inp tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1
+XM2A right_drain inn tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1   $ matched to XM1A
+XM2B right_drain inn tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1
 XMT tail evaluate vss vss sg13_lv_nmos w=0.7u l=1.5u ng=1 m=1      $ long tail sets about 18 uA a side, a 5 ns integration
 
 * Integration capacitors
