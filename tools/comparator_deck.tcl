@@ -22,18 +22,30 @@ puts {comparator bench
 * decide each three times at 16 MHz. The second row then ramps the difference
 * from -0.5 mV to +0.5 mV in 62.5 uV steps a clock, and the flip of outp gives the
 * offset, read at the hold nodes half-way between the last 0 and the first 1.
-* The ramp comes from the P side's own VREFP, which moves hold_p by a third
-* of its change while the P side holds code 511. The noise estimate weights
-* the input-referred noise of a copy of the input pair by the sinc squared of
-* the measured integration window.
+* The second row's difference and the ramp come from the P side's own VREFP,
+* which moves hold_p by a third of its change while the P side holds code 511.
+* The noise estimate weights the input-referred noise of a copy of the input
+* pair by the sinc squared of the measured integration window.
+*
+* After the first row's decisions the comparator's tail floats back up for
+* microseconds, and through the input pair it lifts a hold node that floats
+* alone by about 0.06 mV. So the second row releases both sides together and
+* takes its difference from VREFP, which leaves the lift common mode. A column
+* step with the P side alone released read -0.14 mV there.
 
 .options method=gear reltol=1e-4 num_threads=1
+
+* Sampler and CDAC, read here as the comparator's own sign-off has them as no cells
+.include $ROOT/spice/filcount_cds.spice
+.include $ROOT/spice/filcount_cdac.spice
 .csparam half={vdd_lv/2}
 .csparam drain_level={0.95*vdd_lv}
 .csparam output_level={0.9*vdd_lv}
 .param vrow={min(vdd,3.3)}
 * Column step for 0.2 mV at the hold nodes, with g near 0.32
 .param vstep=0.625m
+* VREFP step for 0.2 mV at the hold nodes, three times the difference
+.param reference_step=0.6m
 
 * Supplies and references
 VDDL vdd_lv 0 {vdd_lv}
@@ -41,19 +53,20 @@ VDDC vdd_comparator 0 {vdd_lv}
 VCM vcm 0 0.55
 VRN vrefn 0 0
 VRPN vrefp_n 0 0.25
-* P side reference steps down 1.53 mV after the -0.2 mV decisions and ramps up 3.05 mV
-VRPP vrefp_p 0 PWL(0 0.25 1810n 0.25 1811n 0.24847 2811n 0.25153)
+* P side reference
+* It steps down for the -0.2 mV row, then to 1.53 mV down and ramps up 3.05 mV.
+VRPP vrefp_p 0 PWL(0 0.25 1420n 0.25 1421n {0.25-reference_step} 1810n {0.25-reference_step} 1811n 0.24847 2811n 0.25153)
 
 * Column
-* Row 1 rises by vstep between the two clamps, row 2 falls by vstep.
-VCOL colsrc 0 PWL(0 1 450n 1 451n {1+vstep} 1260n {1+vstep} 1261n 1 1420n 1 1421n {1-vstep})
+* Row 1 rises by vstep between the two clamps, and row 2 is at the rest level.
+VCOL colsrc 0 PWL(0 1 450n 1 451n {1+vstep} 1260n {1+vstep} 1261n 1)
 RCOL colsrc col 1k
 
 * Clamp phases, enable and clock
-* Row 1 keeps the row timing. Row 2 starts at 1250 ns with shorter phases.
+* Row 1 keeps the row timing. Row 2 clamps both sides from 1250 ns to 1400 ns.
 VPHS phssrc 0 PWL(0 {vrow} 400n {vrow} 401n 0 1250n 0 1251n {vrow} 1400n {vrow} 1401n 0)
 RPHS phssrc phs 1k
-VPHR phrsrc 0 PWL(0 {vrow} 850n {vrow} 851n 0 1250n 0 1251n {vrow} 1600n {vrow} 1601n 0)
+VPHR phrsrc 0 PWL(0 {vrow} 850n {vrow} 851n 0 1250n 0 1251n {vrow} 1400n {vrow} 1401n 0)
 RPHR phrsrc phr 1k
 VEN ensrc 0 PWL(0 0 875n 0 876n {vdd_lv} 1070n {vdd_lv} 1071n 0 1625n 0 1626n {vdd_lv} 2830n {vdd_lv} 2831n 0)
 REN ensrc enable 1k
