@@ -201,11 +201,14 @@ foreach side {left right} {
 
 # Tail device, its gate contact below
 fet nmos xmt 0.7 1.5 $middle 14.3 bottom
-# Gate from the right, source to the vss trunk on the left
-rect metal1 [expr {$middle - 0.73}] 13.56 15.15 13.76
+# Gate from both sides, source to the vss trunk on the left
+# A vss line on the right, tied by its substrate tap, mirrors the source line.
+rect metal1 10.85 13.56 15.15 13.76
+via1 11.0 13.66
 via1 15.0 13.66
 rect metal1 0.15 14.2 [expr {$middle - 0.81}] 14.4
 via1 0.3 14.3
+rect metal1 14.3 14.2 [expr {$width - 0.15}] 14.4
 # Drain up to the tail line
 rect metal1 [expr {$middle + 0.81}] 14.3 [expr {$middle + 1.07}] 15.45
 
@@ -256,13 +259,14 @@ rect metal4 [expr {$middle - 0.1}] 26.1 [expr {$middle + 0.1}] $top
 rect metal4 [expr {$middle - 0.1}] 0 [expr {$middle + 0.1}] 15.9
 
 # Drain lines to the risers, each 7.6 um long
-# left_drain takes the outer fingers, right_drain the plate in the middle.
+# left_drain takes the outer fingers near the inp line, right_drain the plate
+# in the middle near the inn line, each 1.1 um from its input.
 via1 9.61 25.0
 via1 16.39 25.0
 rect metal2 $riser(left) 24.9 16.39 25.1
-via1 $middle 24.4
-rect metal2 9.61 24.3 $riser(right) 24.5
-foreach {side y} {left 25.0 right 24.4} {
+via1 $middle 17.0
+rect metal2 9.61 16.9 $riser(right) 17.1
+foreach {side y} {left 25.0 right 17.0} {
     via2 $riser($side) $y
     via3 $riser($side) $y
 }
@@ -291,6 +295,7 @@ foreach x {2.0 4.0 13.0 22.0 24.0} {
     tap nsd nsc $x $vdd
 }
 tap psd psc 1.0 14.3
+tap psd psc 25.0 14.3
 
 # vss trunk on the left edge, from the capacitor sheet to both rails
 stack vss_stack 0.5 12.3 metal1 metal5
@@ -358,13 +363,36 @@ foreach {side other y} {left right 29.0 right left 30.1} {
     rect metal3 [px $latch_n($side)] [expr {$y - 0.1}] [px $cross($other)] [expr {$y + 0.1}]
 }
 
-# Evaluate track over the vdd rail, and its trunk down the right edge to the tail
-rect metal3 7.0 [expr {$vdd - 0.1}] 25.4 [expr {$vdd + 0.1}]
-via3 25.4 $vdd
-rect metal4 25.3 13.66 25.5 $vdd
-via3 25.4 13.66
-via2 25.4 13.66
-rect metal2 15.0 13.56 25.4 13.76
+# Dummy on the left node's gate pin
+# The right node's pin climbs to its track past the precharge gate beside it,
+# and this stub, trimmed on the extracted netlist, gives the left node's pin
+# the same coupling to evaluate.
+rect metal2 [expr {[px $cross(right)] - 0.1}] [py $cross(right)] [expr {[px $cross(right)] + 0.1}] 29.85
+
+# Shields above and below the crossing
+# The two crossing tracks sit at different heights, so vss lines 0.65 um
+# outside each keep evaluate and the drain tracks off them alike.
+foreach y {28.35 30.75} {
+    rect metal3 10.9 [expr {$y - 0.1}] 15.1 [expr {$y + 0.1}]
+    foreach x {12.5 13.5} { via2 $x $y }
+}
+foreach x {12.5 13.5} {
+    via1 $x $vssl
+    rect metal2 [expr {$x - 0.1}] $vssl [expr {$x + 0.1}] 30.75
+}
+
+# Evaluate track over the vdd rail, and trunks down both edges to the tail
+# The track and trunks are mirrored, so that evaluate couples alike into the
+# two latch nodes and the two drain nodes.
+rect metal3 1.0 [expr {$vdd - 0.1}] 25.0 [expr {$vdd + 0.1}]
+foreach x {1.0 25.0} {
+    via3 $x $vdd
+    rect metal4 [expr {$x - 0.1}] 13.66 [expr {$x + 0.1}] $vdd
+    via3 $x 13.66
+    via2 $x 13.66
+}
+rect metal2 1.0 13.56 11.0 13.76
+rect metal2 15.0 13.56 25.0 13.76
 
 # ------------------------------------------------------------------------------
 # Gating band
