@@ -24,7 +24,7 @@ XPB2 evaluate evaluate_b vdd_lv vdd_lv sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1    $
 * Input pair and tail
 * Each input is two 9 um fingers, placed in a common-centroid row XM1A XM2A
 * XM2B XM1B, and each finger draws its own mismatch.
-XM1A left_drain inp tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1    $ 18 um a side for gm/Id near 23, 2.9 mV sigma in 30 samples at tt
+XM1A left_drain inp tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1    $ 18 um a side for gm/Id near 23, offset sigma 2.9 mV in 30 samples of the comparator alone at tt
 XM1B left_drain inp tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1
 XM2A right_drain inn tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1   $ matched to XM1A
 XM2B right_drain inn tail vss sg13_lv_nmos w=9u l=0.4u ng=1 m=1

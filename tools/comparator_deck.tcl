@@ -31,7 +31,7 @@ puts {comparator bench
 * microseconds, and through the input pair it lifts a hold node that floats
 * alone by about 0.06 mV. So the second row releases both sides together and
 * takes its difference from VREFP, which leaves the lift common mode. A column
-* step with the P side alone released read -0.14 mV there.
+* step taken with the P side alone released holds only about -0.14 mV.
 
 .options method=gear reltol=1e-4 num_threads=1
 
