@@ -11,7 +11,7 @@
 * tslot + k trow, as in the rolling readout. The gate opens once the five
 * rows are deselected, 2 us before the first event so that P has settled on
 * V_S, and every row is read again at tread + k trow.
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25

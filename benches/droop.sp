@@ -4,7 +4,7 @@
 * Pixel a0 counts 20 events 1 us apart, then the gate closes and the counter
 * holds for 20 us. The drift of C is given in events of the run's own step.
 
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 

@@ -14,6 +14,7 @@ source [file join $tools figures.tcl]
 source [file join $tools step_fit.tcl]
 source [file join $tools peaks.tcl]
 source [file join $tools model_error.tcl]
+source [file join $tools capacitors.tcl]
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -194,67 +195,17 @@ proc read_figures {log names} {
 # CDAC capacitances of the corner
 # ------------------------------------------------------------------------------
 
-# Each capacitor of the CDAC and the sampler is taken by the nets it joins:
-# hold to an MSB plate k or LSB side to an LSB plate k is element dk, LSB
-# side to hold the bridge, the LSB unit on VREFN the dummy, anything else on
-# the LSB side the parasitic, anything else on the hold node the top-plate
-# load, and hold to the column the sampling capacitor. An extracted wire
-# capacitance (a C line) joins the element of its nets, and one that touches
-# neither node is left out. Every capacitor is copied alone onto a source of
-# its own, so each keeps its own mismatch draw.
-proc element_of {cell first second wire} {
-    set nets [lsort [list $first $second]]
-    if {$cell eq "filcount_cds"} {
-        if {$nets eq {col hold}} {
-            return sample
-        }
-        return ""
-    }
-    foreach net $nets {
-        if {[regexp {^plate([0-9]+)$} $net -> k]} {
-            if {("hold" in $nets && $k >= 5) || ("lsbside" in $nets && $k < 5)} {
-                return d$k
-            }
-        }
-    }
-    if {$nets eq {hold lsbside}} {
-        return bridge
-    }
-    if {$nets eq {lsbside vrefn} && !$wire} {
-        return dummy
-    }
-    if {"lsbside" in $nets} {
-        return parasitic
-    }
-    if {"hold" in $nets} {
-        return top
-    }
-    return ""
-}
-
+# Every capacitor is copied alone onto a source of its own, so each keeps its
+# own mismatch draw. The column places each CDAC and each sampler once a side.
 proc capacitors {} {
     global netlist_text
     set found {}
     foreach cell {filcount_cdac filcount_cds} {
-        foreach line [subcircuit $netlist_text $cell] {
-            set words [regexp -all -inline {\S+} $line]
-            lassign $words name first second model
-            set wire [string match -nocase c* $name]
-            if {!$wire && $model ni {cap_cmim cparasitic}} continue
-            # Dummy units drawn with both plates on VSS hold no charge.
-            if {$first eq $second} continue
-            set element [element_of $cell $first $second $wire]
-            if {$element eq "" && $wire} continue
-            if {$element eq ""} {
-                error "capacitor $name of $cell joins $first and $second, which no element does"
-            }
-            if {$wire} {
-                set parameters [list C $model]
-                set model C
-            } else {
-                set parameters [lrange $words 4 end]
-            }
-            # The column places each CDAC and each sampler once a side.
+        if {[catch {capacitors::of $cell [subcircuit $netlist_text $cell]} listed]} {
+            fail $listed
+        }
+        foreach capacitor $listed {
+            lassign $capacitor element model parameters
             foreach side {p n} {
                 lappend found [list $side $element $model $parameters]
             }
@@ -272,7 +223,7 @@ proc write_capacitance_deck {found} {
         lassign $capacitor side element model parameters
         append text "V$index t$index 0 DC 0 AC 1\n"
         if {$model eq "C"} {
-            append text "C$index t$index 0 [lindex $parameters 1]\n"
+            append text "C$index t$index 0 [lindex $parameters 0]\n"
         } else {
             append text "XC$index t$index 0 $model $parameters\n"
         }

@@ -14,7 +14,7 @@
 * Each exposure starts at the reset of the row's own slot, row k at
 * tslot + k trow. The gate opens once both rows are deselected, 2 us before
 * the first event, and each row is read again at tread + k trow.
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25

@@ -6,7 +6,7 @@
 * The model bench fits the shrinking step to these levels. It writes the
 * corner's header and netlist in front of this deck.
 
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .options num_threads=1
 

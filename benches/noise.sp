@@ -21,7 +21,7 @@
 * of a copy of the input pair, weighted by the window's sinc squared, gives
 * its term.
 
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25

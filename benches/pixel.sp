@@ -5,7 +5,7 @@
 * taken against the mean step of pixel a0 over 20 events at nominal M6, and
 * the mismatch run stays with the step bench, so this deck runs once a corner.
 
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 

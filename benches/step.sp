@@ -7,7 +7,7 @@
 * deselected, and the first event comes 2 us after opening. Row 0 is read
 * again 1 us after the last event.
 
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 

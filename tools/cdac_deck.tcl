@@ -58,7 +58,7 @@ puts {cdac bench
 * complement, as the SAR logic drives them.
 
 .options method=gear reltol=1e-4 num_threads=1
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 
 * Supplies and references
 VDDL vdd_lv 0 {vdd_lv}

@@ -41,7 +41,7 @@ puts {comparator bench
 .csparam half={vdd_lv/2}
 .csparam drain_level={0.95*vdd_lv}
 .csparam output_level={0.9*vdd_lv}
-.param vrow={min(vdd,3.3)}
+.param vrow={min(vdd,3.25)}
 * Column step for 0.2 mV at the hold nodes, with g near 0.32
 .param vstep=0.625m
 * VREFP step for 0.2 mV at the hold nodes, three times the difference
