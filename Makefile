@@ -54,10 +54,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 # and are committed, so draw them again after every change to a layout.
 picture: $(PICTURES)
 
+# A block taller than twice its width is drawn on a tall picture.
 doc/%.png: $(BUILD)/layout/%.gds
 	$(PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
 	    view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.max_hier(); \
-	    view.zoom_fit(); view.save_image(sys.argv[3], 800, 800)' $< $(LAYERS) $@
+	    box = view.active_cellview().cell.dbbox(); tall = box.height() > 2 * box.width(); \
+	    view.zoom_fit(); view.save_image(sys.argv[3], 400 if tall else 800, 1600 if tall else 800)' \
+	    $< $(LAYERS) $@
 
 # ------------------------------------------------------------------------------
 # Whole column at the typical corner

@@ -222,3 +222,99 @@ iterations on one spacing error between the clock pin and the power ring on
 an east or west edge. The pins now sit on the north and south edges only, and
 the routing tracks lie on the cells' grid, which cut routing from 174 s to
 about 57 s.
+
+1.21 Row lines rose above the hv rating
+---------------------------------------
+
+The count bench's stress figure, widened to |V_GS|, |V_GD| and |V_GB| of
+every hv device, read 3.317 V at tt with the row-driver rail at 3.3 V. The
+row lines are driven through 1 kΩ, and each edge of a neighbouring line or
+of the pixel's own nodes kicks them above the rail for a few nanoseconds. In
+that run M4 saw 3.317 V, as RST rose when VRST came up at the end of the
+flush with M4 on, M3 3.313 V on TGB, M8 3.311 V on RS and M2 3.309 V on TG.
+At a rail equal to the rating any kick is an excess, so the row-driver rail
+is now min(VDD, 3.25 V). The ss corners, whose supply is 2.97 V, keep their
+levels.
+
+1.22 M6 at 20 % more area missed the cold spread
+------------------------------------------------
+
+M6 first grew from 0.3 by 2 µm to 0.36 by 2 µm, 20 % more gate. Over the
+same 30 samples its spread σ(ln I) at ss_cold fell only from 0.327 to 0.301,
+because the narrow-channel part of the threshold spread does not fall with
+the width. A longer device falls further (0.3 by 2.4 µm gave 0.287), but
+its 0.4 µm more length did not fit beside M1 in the pixel. M6 is now 0.36 by
+2.2 µm, 32 % more gate, which gives 0.282 at ss_cold and 0.237 at tt.
+
+1.23 Step equation 21 % above the run
+-------------------------------------
+
+Set against the pixel bench at tt, the step equation of section 1 of the
+datasheet gave 10.30 mV for a measured 8.47 mV. A probe run on a copy of the
+deck integrated the current through M5's drain over one event: 1.70 fC left
+C, while X's rise needed 2.01 fC net of the overlap term. The rest reached X
+from the anode through M5's channel capacitance while M5 conducted during
+the anode's 0.2 ns rise, and a smaller part came from C_P falling as its
+junctions widen (2.63 fF at V_S, 2.47 fF at 1.1 V). The datasheet gives the
+corrected equation.
+
+1.24 Model bench stopped on the drawn CDAC
+------------------------------------------
+
+The model bench sorts the CDAC's capacitors by the nets they join and
+stopped on the extracted netlist, whose dummy units have both plates on VSS
+and whose wiring comes as plain capacitors. The sorting moved into
+``tools/capacitors.tcl`` with its tests. It leaves out capacitors with both
+plates on one net, and adds each wiring capacitance to the element of its
+nets, the hold node's to the top-plate load and the LSB side's to the
+parasitic.
+
+1.25 Comparator's negative sample read −0.14 mV
+-----------------------------------------------
+
+The comparator deck's second row sampled −0.14 mV where the row
+comparator_sign claims −0.2 mV. After the first row's decisions the
+comparator's tail node floats back up over microseconds, and with the P side
+released 200 ns before the N side it coupled about 57 µV onto hold_p alone.
+Both sides of the second row now release together, and its −0.2 mV comes
+from a step of the P side's VREFP, so both samples read within 2 % of
+0.2 mV.
+
+1.26 Drawn comparator offset of 0.43 mV
+---------------------------------------
+
+The first drawing of the comparator decided with −0.43 mV of offset from the
+layout alone, more than the 0.2 mV that comparator_sign allows. The latch
+nodes took different shares of the evaluate line where the cross-coupled
+wires cross, about 0.04 fF apart. The evaluate wiring is now mirrored, the
+crossing shielded and the shorter side given a short metal stub, which leaves
+about −0.06 mV.
+
+1.27 CDAC plate lines coupled into the hold sheet
+-------------------------------------------------
+
+In the first drawn CDAC the hold node's TopMetal1 sheet coupled to each
+element's plate line through the gaps between unit rows, by the same amount
+for every line whatever its unit count. That spread the 128-code and 32-code
+steps by 0.13 LSB. VSS shield strips under the gaps bring it to about
+0.02 LSB. The dummy units first kept a floating top plate, because the kit
+writes Vmim cuts only on its 0.84 µm grid, and they now have a 2 µm contact.
+
+1.28 Hold bench without an operating point
+------------------------------------------
+
+The hold-node bench first measured the two hold nodes with both clamps open,
+and its operating point failed with every hold and LSB-side node floating.
+The clamps are now closed during the AC run, whose conductance adds only to
+the real part of the admittance, and the bench reads the capacitance well
+below the LSB-side clamp's corner.
+
+1.29 CDAC unit fault no longer applied
+--------------------------------------
+
+The planted fault of the adc_dnl row patched the CDAC netlist's estimated
+LSB-side load, which left the netlist when the CDAC was drawn, and a netlist
+patch no longer reaches the extracted CDAC that the dnl bench simulates. The
+fault now draws the bridge 6.2 µm long in place of 5.89 µm in the generator,
+the netlist and the layout alike, so LVS still matches and the dnl bench
+must find it.
