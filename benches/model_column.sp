@@ -187,7 +187,9 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 
 .control
 save v(code) v(c_a0) v(c_a1) v(xcolumn.hold_p) v(xcolumn.hold_n)
-tran 0.5n $&stop_time 0 2n
+* Steps of at most 1.5 ns, because at 2 ns the drawn comparator's
+* regeneration stopped the run with "timestep too small" at tt.
+tran 0.5n $&stop_time 0 1.5n
 
 * codes, 1700 ns into each row
 let at = read_start + 1.7e-6

@@ -29,11 +29,14 @@ section III), carried to sg13_hv devices at 3.3 V. Four things changed.
 1. The time gate M2 sits in the charge path between X and P. In the pulse
    path an sg13_hv gate at 2.97 V would clip the 2 V avalanche pulse to about
    1.8 V, and the step would follow the supply.
-2. M3 holds X near VDD − V_T while the gate is closed, so an event outside
-   the gate finds M5 cut off and takes no charge from C_T.
+2. M3 holds X one threshold below the row-driver rail while the gate is
+   closed, so an event outside the gate finds M5 cut off and takes no charge
+   from C_T. Its drain joins its gate on TGB, so no pixel device but M7 meets
+   the supply, which reaches 3.63 V.
 3. Only the CTA mode is kept, because the switched-current-source mode spreads
    far more from pixel to pixel. C_T is a cap_cmim of 129 µm² (193 fF) over
-   the devices. M6 runs in weak inversion at about 15 nA, and its gate VG
+   the devices. M6 (0.36 µm by 2.2 µm) runs in weak inversion at about
+   15 nA, and its gate VG
    comes from ten diode-connected replicas whose sources sit at V_S, so its
    current tracks process and temperature. That current lets an M6 drawn
    4.5σ weak, the tail of a QVGA array, still return P to V_S within 1 µs.
@@ -75,6 +78,118 @@ The tile passes the kit's DRC with no error and matches its schematic in LVS
 in ``signoff run signoff/tile.toml``, which also holds the step of the
 extracted tile alone inside 6 to 12 mV at every corner.
 
+The readout is drawn as a strip 26 µm wide, twice the pixel pitch, so that
+each column's converter sits beside its neighbours, odd columns at the top of
+the array and even columns at the bottom. Its blocks stack along the strip
+and mirror about the comparator, so hold_p and hold_n have the same shape and
+the same load. Each block is its own Magic script in ``layout/``, and each
+has its own configuration of kind analog, which holds zero DRC errors, an
+LVS match, its width and one row on the block alone. The blocks are drawn
+and signed off one at a time, and the strip itself is not yet drawn as one
+cell. The blocks are given below in the order of the strip, with their drawn
+sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width × height (µm)
+     - Matching
+     - Row of its own configuration
+   * - Column source
+     - 26 × 12
+     - cascode over the sink, column on Metal2 at the tile's column a
+     - compliance at most 0.4 V
+   * - Sampler, P side
+     - 26 × 30
+     - one drawing placed twice
+     - hold node within 0.1 LSB of VCM within 200 ns of a 1 V column step
+   * - CDAC, P side
+     - 21.3 × 237.1
+     - MSB and LSB units two abreast with dummy rows at both ends, each
+       element symmetric about its array's centre, VSS shields under the
+       gaps between rows
+     - step error at the major transitions at most 0.15 LSB
+   * - Comparator
+     - 26 × 38.3
+     - input pair as a row of four fingers in common centroid, latch,
+       precharge and integration capacitors mirrored, inputs from above and
+       below alike
+     - six correct decisions at ±0.2 mV
+   * - CDAC, N side
+     - 21.3 × 237.1
+     - the P side's drawing
+     -
+   * - Sampler, N side
+     - 26 × 30
+     - the P side's drawing
+     -
+
+The strip is about 0.58 mm long. In the CDAC each control's inverter pair
+and switches sit at the left edge beside the array, and each bottom plate
+drops to its line under the column of units. The top plates of the MSB array
+join on a TopMetal1 sheet that forms the hold node, and those of the LSB
+array form the LSB-side node. The drawn blocks are pictured below, each from
+``make picture``.
+
+.. figure:: filcount_colsource.png
+   :width: 40 %
+
+   Column source.
+
+.. figure:: filcount_cds.png
+   :width: 40 %
+
+   Sampler, one side.
+
+.. figure:: filcount_cdac.png
+   :width: 25 %
+
+   CDAC, one side, LSB array at the bottom, bridge and hv clamp in the
+   middle, MSB array at the top.
+
+.. figure:: filcount_comparator.png
+   :width: 40 %
+
+   Comparator.
+
+The extracted capacitances of the readout are given below against the
+estimates that the schematic carried before drawing. They come from
+``signoff extract`` of each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Estimate
+     - Extracted
+   * - Hold node, CDAC wiring to steady nets
+     - 20 fF
+     - 19.2 fF, 17.7 fF of it to VSS
+   * - Hold node, CDAC wiring to the MSB bottom plates
+     - none
+     - 22.9 fF, 0.74 fF a unit, which adds to each element's weight
+   * - Hold node, sampler wiring
+     - none
+     - 5.7 fF, 1.8 fF of it to the column
+   * - Hold node, comparator input wiring
+     - none
+     - 3.9 fF on inp, 4.9 fF on inn
+   * - LSB-side node, wiring to steady nets
+     - 8 fF
+     - 13.5 fF, 0.8 fF of it to the hold node
+   * - LSB-side node, wiring to the LSB bottom plates
+     - none
+     - 16.9 fF, 0.53 fF a unit
+
+The hold node's wiring beyond the plates stays within its 40 fF budget. The
+LSB-side node carries 5.5 fF more than its estimate, and each femtofarad
+there moves the 32-code transitions by about 0.04 LSB, so the bridge was
+sized again on the extracted CDAC. It is now 5.88 µm by 5.89 µm (52.9 fF),
+the size at which the cdac bench on the extracted netlist puts the 32-code
+and 128-code steps within 0.04 LSB of ideal at tt. Each 0.01 µm of its
+length moves those steps by about 0.05 LSB.
+
 C_P is read in the pixel bench as the capacitance of the joined X and P node
 of each pixel, with the gate open and the anode low, from an AC current into
 P at 500 MHz. The schematic column below comes from the same AC measurement
@@ -108,8 +223,10 @@ step`` at each corner), which keeps more than 10 % from both ends of the 6 to
 3 Operation
 ===========
 
-Row lines and phases swing from ground to min(VDD, 3.3 V), so no hv gate sees
-more than 3.3 V. Each pixel's exposure starts at the reset of its own read
+Row lines and phases swing from ground to the row-driver rail,
+min(VDD, 3.25 V). The rail stays 50 mV under the 3.3 V rating of the hv
+devices, because a row line driven through 1 kΩ is kicked up to 17 mV above
+its level by the edges of its neighbours. Each pixel's exposure starts at the reset of its own read
 slot, which is taken with the row selected. Selecting a row lowers C by
 about 6.5 to 6.7 mV at tt, as M7's channel forms from C, and deselecting it gives
 that charge back, so a reset taken with the row selected leaves no offset in
@@ -166,7 +283,7 @@ The subcircuit ports are listed below in order.
    * - filcount_colsource
      - col vbn vbc vss
    * - filcount_cds
-     - col hold_p hold_n phs phr vcm vss
+     - col hold clamp vcm vss
    * - filcount_cdac
      - hold clamp d0 … d13 vcm vrefp vrefn vdd_lv vss
    * - filcount_comparator

@@ -73,10 +73,9 @@ is named.
      - At 3.63 V the row-driven hv gates exceeded their 3.3 V gate-source
        rating.
      - serious
-     - Row lines and phases swing to min(VDD, 3.3 V), and the flush pulls
-       VRST to 0.4 V.
-     - the count bench prints the largest hv gate-source voltage
-       (hv_vgs_max_v)
+     - Row lines and phases swing to the row-driver rail, now
+       min(VDD, 3.25 V) (row 18), and the flush pulls VRST to 0.4 V.
+     - row hv_stress of the count bench (row 18)
    * - 6
      - The hold node sees 1.54 pF of switched array, so g was 0.36 and forty
        events at 12 mV clipped.
@@ -202,3 +201,62 @@ which the count bench gives no figure at ss_cold.
        samples), first_event and second_event (pixel, M6 4.5σ weak, at least 0.97 of
        the mean step, 0.990 and 0.992 at ss_hot) and dwell_share (M6 4.5σ
        strong, at most 5 % of the step, 3.1 % at ss_hot)
+
+4 Review of the signed-off column
+=================================
+
+The column as signed off with the tile drawn and the readout schematic was
+reviewed by reading its netlists and decks and by running its benches at
+single corners, with waveforms and altered copies. Its findings and the
+repairs made with the drawn readout are listed below. The figures are those
+of the CI run of ``signoff run signoff/filcount.toml`` on the extracted tile
+and readout given in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 18
+     - M3's drain sat on VDD. With the gate open TGB is at 0 V, so at 3.63 V
+       M3 saw 3.63 V between gate and drain for the whole exposure, and the
+       stress figure read only |V(TGB) − V(X)|. The CDS and LSB-side clamps
+       were drawn at L = 0.45 µm although their gates swing to the row rail.
+     - serious
+     - M3's drain joins its gate on TGB in the schematic and the tile. The
+       clamps are 0.6 µm long. The stress figure takes |V_GS|, |V_GD| and
+       |V_GB| of every hv device of the pixel and the readout over the whole
+       run, and the row-driver rail is min(VDD, 3.25 V), since a rail at the
+       rating left no room for the kicks of neighbouring edges.
+     - row hv_stress (count, at most 3.3 V at every corner, STRESS_RESULT)
+   * - 19
+     - M6's spread was judged only at tt (σ(ln I) = 0.274). At ss_cold the
+       same 30 samples gave 0.327, above the 0.30 that the pixel deck's
+       4.5σ draw assumes.
+     - moderate
+     - M6 is 0.36 µm by 2.2 µm, 32 % more gate, in the schematic, the
+       replica and the tile. The spread row is judged at tt and at ss_cold.
+     - row discharge_spread (SPREAD_RESULT); first_event, second_event,
+       dwell_share and tile_step hold again
+   * - 20
+     - The step equation was never set against a run.
+     - moderate
+     - The pixel bench sets it against the measured step with C_P and C_T
+       from AC runs, V_T5 from X's peak and C_OV5 from the anode's coupling
+       to P. It reads 21 % high, and the corrected equation adds C_P's fall
+       over X's swing and the anode's charge through M5's channel.
+     - pixel bench figures equation_error_pct and corrected_error_pct
+       (EQUATION_RESULT)
+   * - 21
+     - The comparator deck's negative sample read −0.14 mV, not the −0.2 mV
+       that comparator_sign claims, because the comparator's tail drifted
+       onto hold_p while only the P side floated.
+     - moderate
+     - Both sides of the second row release together and the −0.2 mV comes
+       from a step of the P side's VREFP.
+     - rows comparator_positive_sample and comparator_negative_sample
+       (within 10 % of 0.2 mV, SAMPLE_RESULT)

@@ -174,12 +174,11 @@ rect metal1 6.2 11.1 6.4 12.28
 rect metal1 7.46 11.1 8.34 11.3
 
 # Gate jumpers
-# M3's drain jumper lands on TGB beside its gate's, so no pixel device but
-# M7 meets the supply.
+# M3's drain joins its own gate contact on Metal1, so no pixel device but M7
+# meets the supply.
 rect metal1 4.65 11.12 5.14 11.28
-via1 4.85 11.2
-rect metal2 4.75 $line(tgb) 4.95 11.2
-via2 4.85 $line(tgb)
+rect metal1 4.7 10.4 5.14 11.28
+rect metal1 4.7 10.4 5.65 10.91
 foreach {x net} {5.5 tgb 7.1 tg 9.4 vg} {
     rect metal1 [expr {$x - 0.15}] 10.4 [expr {$x + 0.15}] 10.91
     via1 $x 10.55

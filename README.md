@@ -6,7 +6,7 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
             RS RST VRST TG TGB        VBN VBC          PHS PHR VCM          VREFP VREFN   CLK
                  |                       |                 |                     |         |
  SPAD --> filcount_tile --col--+-- filcount_colsource      |                     |         |
- (bench)  (2x2 pixels)         +--> filcount_cds --hold_p/hold_n--> filcount_cdac x2        |
+ (bench)  (2x2 pixels)         +--> filcount_cds x2 -hold_p/hold_n-> filcount_cdac x2       |
            VQ VG VS                                    |                 ^                  |
                                                        v                 | dac_p, dac_n     |
                                               filcount_comparator --> filcount_sar <---------+
@@ -60,7 +60,7 @@ The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel b
 
 ## Use
 
-The project needs `signoff`, the project's sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `make build` draws the pixel tile with Magic under `build/layout/`, and `make picture` draws `doc/filcount_tile.png` from it.
+The project needs `signoff`, the project's sign-off tool, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Tcl 8.6, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `make build` draws the pixel tile and the four readout blocks with Magic under `build/layout/`, and `make picture` draws their pictures in `doc/` from that build.
 
 Run the whole column at the typical corner (0, 10, 20, 30 and 40 events through five tiles, the CDS sampler and the SAR):
 
@@ -87,13 +87,13 @@ The folders of the project are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, column sink, CDS sampler, CDAC, comparator and the column top |
-| benches/ | ngspice decks (count, step, pixel, droop, noise, discharge, cdac, comparator), the Tcl command benches (model, dnl, logic, flow), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
+| benches/ | ngspice decks (count, step, pixel, droop, noise, discharge, cdac, comparator, hold, and the block decks colsource and cds), the Tcl command benches (model, dnl, logic, flow), the tile fixture, the SPAD model, the bias lines, the unselected-row load and the d_cosim wrapper |
 | rtl/ | the SAR control and its self-checking testbench |
 | model/ | the real-number column model, its converter and their Icarus benches |
 | flow/ | the OpenROAD flow settings, constraints and script of the SAR control |
-| layout/ | the Magic Tcl script that draws the 2×2 pixel tile |
-| tools/ | Tcl measurement code, the generators of the CDAC netlist and block decks, the crossed-corner runner and the datasheet's plot script |
+| layout/ | one Magic Tcl script a drawn block: the 2×2 pixel tile, the column source, the sampler side, the CDAC side and the comparator |
+| tools/ | Tcl measurement code, the capacitor reader of the model bench, the generators of the CDAC netlist and block decks, the crossed-corner runner and the datasheet's plot script |
 | tests/ | tests of the measurement code and the cosimulation with their cases, and the planted faults |
-| signoff/ | the configurations of the column and the drawn tile, the copies of the locked limits and the pending list |
+| signoff/ | the configurations of the column and of each drawn block, the copies of the locked limits and the pending list |
 | corners/ | the crossed-corner configuration, which CI does not run |
 | doc/ | datasheet, design review and design failures |
