@@ -18,7 +18,16 @@ counter capacitor C_T, so the counter node C falls by one step an event:
    ΔV_C = [C_P·(V_EB − V_S − V_T5) − C_OV5·V_EB] / C_T
 
 C_P is the capacitance of the node X, P and M2's channel, and C_OV5 is M5's
-gate-source overlap. A row at a time, the selected pixel drives a column line
+gate-source overlap. Set against the pixel bench, this equation reads about
+21 % high at every corner, because it leaves out two terms. C_P falls as X
+rises and its junctions widen, and while M5 conducts the anode also charges
+X through part of M5's channel capacitance, C_CH5, so that part of X's rise
+is not drawn from C_T. The step follows
+
+   ΔV_C = [C̄_P·(V_EB − V_S − V_T5) − (C_OV5 + C_CH5)·V_EB] / C_T
+
+with C̄_P read at the middle of X's swing and C_CH5 = 0.15 fF, fitted once at
+tt, within 2.5 % at every corner (section 5). A row at a time, the selected pixel drives a column line
 shared by 240 rows. A capacitive sampler takes the signal level and then the
 reset level, and a 10-bit differential SAR converts their difference.
 
@@ -77,6 +86,41 @@ P.
 The tile passes the kit's DRC with no error and matches its schematic in LVS
 in ``signoff run signoff/tile.toml``, which also holds the step of the
 extracted tile alone inside 6 to 12 mV at every corner.
+
+C_P is read in the pixel bench as the capacitance of the joined X and P node
+of each pixel, with the gate open and the anode low, from an AC current into
+P at 500 MHz. The first column below comes from the same AC measurement at tt
+on the tile schematic as it stood before drawing, with an estimated wiring
+load of 0.15 fF on X and 0.15 fF on P. The second comes from the pixel bench
+at tt on the first drawn tile, and the third from the second CI run on the
+present tile, whose M6 is 0.36 µm wide in place of 0.3 µm. All include M6's
+channel at 15 nA, which adds about 0.15 fF with P at V_S.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel
+     - Schematic with estimated wiring, tt
+     - First drawn tile, M6 0.3 by 2 µm, tt
+     - Present tile, M6 0.36 by 2.2 µm, tt
+   * - a0 and b0
+     - 2.501 fF
+     - 2.497 fF
+     - 2.630 fF
+   * - a1 and b1
+     - 2.501 fF
+     - 2.492 fF
+     - 2.625 fF
+
+The extracted wiring adds 0.36 fF on X and 0.20 fF on P in each pixel, and
+the wider M6 adds about 0.13 fF of overlap and junction on P. The four values
+lie within 0.18 % of each other. The column segment is 2.0 fF a row, which
+the bench's load of the unselected rows uses.
+
+V_S stays at its design value of 0.2 V. On the present tile the step is
+7.00 mV at ss_cold and 10.16 mV at ff_hot (``signoff run
+signoff/tile.toml`` in the second CI run), which keeps more than 15 % from
+both ends of the 6 to 12 mV window, so no other value was needed.
 
 The readout is drawn as a strip 26 µm wide, twice the pixel pitch, so that
 each column's converter sits beside its neighbours, odd columns at the top of
@@ -190,36 +234,6 @@ the size at which the cdac bench on the extracted netlist puts the 32-code
 and 128-code steps within 0.04 LSB of ideal at tt. Each 0.01 µm of its
 length moves those steps by about 0.05 LSB.
 
-C_P is read in the pixel bench as the capacitance of the joined X and P node
-of each pixel, with the gate open and the anode low, from an AC current into
-P at 500 MHz. The schematic column below comes from the same AC measurement
-at tt on the tile schematic as it stood before drawing, with an estimated
-wiring load of 0.15 fF on X and 0.15 fF on P. The extracted column comes from
-the pixel bench at tt on the extracted tile. Both include M6's channel at 15 nA, which adds
-about 0.15 fF with P at V_S.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pixel
-     - Schematic with estimated wiring, tt
-     - Extracted tile, tt
-   * - a0 and b0
-     - 2.501 fF
-     - 2.497 fF
-   * - a1 and b1
-     - 2.501 fF
-     - 2.492 fF
-
-The extracted wiring adds 0.36 fF on X and 0.20 fF on P in each pixel, and
-the four values lie within 0.21 % of each other. The column segment is
-2.0 fF a row, which the bench's load of the unselected rows now uses.
-
-V_S stays at its design value of 0.2 V. On the extracted tile the step is
-6.81 mV at ss_cold and 9.90 mV at ff_hot (``signoff sim signoff/tile.toml
-step`` at each corner), which keeps more than 10 % from both ends of the 6 to
-12 mV window, so no other value was needed.
-
 3 Operation
 ===========
 
@@ -298,108 +312,227 @@ The subcircuit ports are listed below in order.
 5 Results
 =========
 
-Every figure below comes from one CI run of ``signoff run
-signoff/filcount.toml`` on a clean clone. That run simulates the pixel tile
-as extracted from its drawn layout, the column source, CDS sampler, CDAC and
-comparator from their schematics, and the column model in Icarus with
-parameters from its own block runs at each corner. The table gives each row
-with its limit, its least and greatest value over tt, ss_cold, ss_hot and
-ff_hot and its typical value at tt. Rows from 30 or 20 mismatch samples are
-taken at tt.
+The figures below come from two CI runs of ``signoff run
+signoff/filcount.toml`` on a clean clone. The first, of the landed commit
+3762b65, simulates the pixel tile as extracted from its layout and the column
+source, sampler, CDAC and comparator from their schematics with estimated
+loads. The second, of commit d1a3e80, simulates every block as extracted from
+its layout, and its run notes no schematic simulation of any listed cell.
+Both run the column model in Icarus with parameters from its own block runs
+at each corner. The table gives each row with its limit and, for each run,
+its least and greatest value over tt, ss_cold, ss_hot and ff_hot and its
+typical value at tt. The model and DNL rows come from the model, the logic
+and flow rows from the RTL and the stock flow, and every other row from the
+transistors.
+
+.. list-table::
+   :header-rows: 2
+
+   * - Row
+     - Limit
+     - Schematic readout, CI run of 3762b65
+     -
+     -
+     - Extracted readout, CI run of d1a3e80
+     -
+     -
+   * -
+     -
+     - Least
+     - Typical
+     - Greatest
+     - Least
+     - Typical
+     - Greatest
+   * - Codes per event, whole column
+     - ≥ 3
+     - 5.43 (ss_cold)
+     - 6.63
+     - 7.97 (ff_hot)
+     - 5.45 (ss_cold)
+     - 6.66
+     - 7.98 (ff_hot)
+   * - Counting INL at 0 to 40 events (event)
+     - ≤ 0.25 at tt, ≤ 0.35
+     - 0.050 (ff_hot)
+     - 0.060
+     - 0.074 (ss_cold)
+     - 0.000 (ss_hot, ff_hot)
+     - 0.060
+     - 0.060 (tt)
+   * - Row read and converted (µs)
+     - ≤ 2
+     - 1.559
+     - 1.559
+     - 1.559
+     - 1.559
+     - 1.559
+     - 1.559
+   * - Analogue column power (µW)
+     - ≤ 50 at tt
+     -
+     - 22.8
+     -
+     -
+     - 23.2
+     -
+   * - Counter step at nominal V_S (mV)
+     - 6 to 12
+     - 6.87 (ss_cold)
+     - 8.31
+     - 9.99 (ff_hot)
+     - 7.00 (ss_cold)
+     - 8.45
+     - 10.16 (ff_hot)
+   * - Step spread σ/mean, 30 samples at tt
+     - ≤ 4 %
+     -
+     - 1.69 %
+     -
+     -
+     - 1.56 %
+     -
+   * - Read noise estimate (event rms)
+     - ≤ 0.15, stretch ≤ 0.10
+     - 0.068 (ff_hot)
+     - 0.073
+     - 0.092 (ss_hot)
+     - 0.066 (ff_hot)
+     - 0.072
+     - 0.089 (ss_hot)
+   * - Droop over a 20 µs hold at 70 °C (event), stretch
+     - ≤ 0.2
+     - 0.035 (ff_hot)
+     -
+     - 0.039 (ss_hot)
+     - 0.124 (ff_hot)
+     -
+     - 0.133 (ss_hot)
+   * - ADC DNL with CDAC mismatch, 20 samples at tt (LSB)
+     - ≤ 0.5
+     - 0.106
+     -
+     - 0.325
+     - 0.074
+     -
+     - 0.338
+   * - Model code at 20 events against the transistors
+     - ≤ 3 %
+     - 0.0 % (ss_hot)
+     - 0.75 %
+     - 0.92 % (ss_cold)
+     - 0.63 % (ff_hot)
+     - 0.75 %
+     - 0.92 % (ss_cold)
+   * - Resolved Poisson peaks at a mean of 5 events
+     - ≥ 11
+     - 11
+     - 11
+     - 11
+     - 11
+     - 11
+     - 11
+   * - Logic bench failures and unknown outputs
+     - 0
+     -
+     - 0 and 0
+     -
+     -
+     - 0 and 0
+     -
+   * - Flow routing violations
+     - 0
+     -
+     - 0
+     -
+     -
+     - 0
+     -
+   * - Flow setup and hold slack, slow and fast, 5 % derate (ns)
+     - ≥ 0
+     -
+     - 5.59 and 0.180
+     -
+     -
+     - 5.59 and 0.180
+     -
+
+The rows of the project's own are given below from the second run, the
+extracted readout, with the worst value and its corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Least
-     - Typical
-     - Greatest
-     - Source
-   * - Codes per event, whole column
-     - ≥ 3
-     - 5.43 (ss_cold)
-     - 6.63
-     - 7.97 (ff_hot)
-     - extracted tile, schematic readout
-   * - Counting INL at 0 to 40 events (event)
-     - ≤ 0.25 at tt, ≤ 0.35
-     - 0.050 (ff_hot)
-     - 0.060
-     - 0.074 (ss_cold)
-     - extracted tile, schematic readout
-   * - Row read and converted (µs)
-     - ≤ 2
-     - 1.559
-     - 1.559
-     - 1.559
-     - extracted tile, schematic readout
-   * - Analogue column power (µW)
-     - ≤ 50 at tt
-     -
-     - 22.8
-     -
-     - extracted tile, schematic readout
-   * - Counter step at nominal V_S (mV)
-     - 6 to 12
-     - 6.87 (ss_cold)
-     - 8.31
-     - 9.99 (ff_hot)
-     - extracted tile
-   * - Step spread σ/mean
-     - ≤ 4 %
-     -
-     - 1.69 %
-     -
-     - extracted tile, 30 samples
-   * - Read noise estimate (event rms)
-     - ≤ 0.15, stretch ≤ 0.10
-     - 0.068 (ff_hot)
-     - 0.073
-     - 0.092 (ss_hot)
-     - extracted tile, .noise estimate
-   * - Droop over a 20 µs hold at 70 °C (event), stretch
-     - ≤ 0.2
-     - 0.035 (ff_hot)
-     -
-     - 0.039 (ss_hot)
-     - extracted tile
-   * - ADC DNL with CDAC mismatch (LSB)
-     - ≤ 0.5
-     - 0.106
-     -
-     - 0.325
-     - model, 20 samples at tt
-   * - Model code at 20 events against the transistors
+     - Worst
+     - Where
+   * - Zero-event offset of the CDS difference on C
+     - ≤ 0.25 event
+     - 0.016 event
+     - ss_cold
+   * - Reset level after 40 events against 0 events
+     - ≤ 0.05 event
+     - 0.042 event
+     - ss_hot
+   * - Change of the zero-event offset between a 2 µs and a 100 µs frame
+     - ≤ 0.05 event
+     - 0.001 event
+     - ss_hot
+   * - First event 2 µs after opening, M6 4.5σ weak, share of the mean step
+     - ≥ 0.97
+     - 0.989
+     - ss_hot
+   * - Second event 1 µs later, M6 4.5σ weak
+     - ≥ 0.97
+     - 0.991
+     - ss_hot
+   * - M6's charge during the anode dwell at 4.5σ strong, share of the step
+     - ≤ 5 %
+     - 3.5 %
+     - ss_hot
+   * - Spread σ of ln I of M6 against its replica, 30 samples
+     - ≤ 0.30
+     - 0.282 (0.237 at tt)
+     - ss_cold
+   * - Spread of C_P over the four pixels
      - ≤ 3 %
-     - 0.0 % (ss_hot)
-     - 0.75 %
-     - 0.92 % (ss_cold)
-     - model and extracted tile
-   * - Resolved Poisson peaks at a mean of 5 events
-     - ≥ 11
-     - 11
-     - 11
-     - 11
-     - model
-   * - Logic bench failures and unknown outputs
-     - 0
-     -
-     - 0 and 0
-     -
-     - RTL in Icarus
-   * - Flow routing violations
-     - 0
-     -
-     - 0
-     -
-     - stock OpenROAD flow
-   * - Flow setup and hold slack, slow and fast, 5 % derate (ns)
-     - ≥ 0
-     -
-     - 5.59 and 0.180
-     -
-     - stock OpenROAD flow
+     - 0.17 %
+     - ss_cold
+   * - Largest |V_GS|, |V_GD| or |V_GB| of any hv device
+     - ≤ 3.3 V
+     - 3.267 V (M4)
+     - ff_hot
+   * - Comparator clock edge to decision at 0.2 mV
+     - ≤ 25 ns
+     - 17.2 ns
+     - ss_hot
+   * - Correct comparator decisions at ±0.2 mV
+     - 6 of 6
+     - 6 of 6
+     - every corner
+   * - Positive and negative samples of the comparator deck
+     - 0.18 to 0.22 mV in magnitude
+     - 0.196 and −0.200 mV
+     - tt, ss_hot
+   * - CDAC step error at the major transitions, no mismatch
+     - ≤ 0.15 LSB
+     - 0.076 LSB
+     - ff_hot
+   * - hold_p against hold_n capacitance
+     - ≤ 1 %
+     - 0.045 % (2394 fF at tt)
+     - ff_hot
+
+The hv stress figure takes each hv device of pixel a0 in the 40-event tile,
+of the column source, of both sampler clamps and of both LSB-side clamps over
+the whole count run. M4 is the worst at every corner, when RST is kicked
+17 mV above the row-driver rail as VRST rises at the end of the flush with
+M4 on. At the ss corners the rail is the 2.97 V supply and M4 sees 2.985 V.
+
+The count bench took 18.6 minutes at tt, 26.9 at ss_cold, 17.6 at ss_hot and
+18.5 at ff_hot in the second run, each on one core beside the other
+corners, and the whole CI run took 31 minutes 33 seconds on 8 cores.
 
 The code against events at each corner is plotted below with each corner's
 least-squares line, from the count bench of the same run.
@@ -407,7 +540,8 @@ least-squares line, from the count bench of the same run.
 .. figure:: count_codes.png
    :width: 80 %
 
-   Code against events, count bench of the CI run, extracted tile.
+   Code against events, count bench of the second CI run, extracted tile
+   and readout.
 
 The step of pixel a0 over the 30 mismatch samples of the same run is
 plotted below.
@@ -415,16 +549,78 @@ plotted below.
 .. figure:: step_histogram.png
    :width: 80 %
 
-   Step over 30 mismatch samples at tt, step bench of the CI run, extracted
-   tile.
+   Step over 30 mismatch samples at tt, step bench of the second CI run,
+   extracted tile.
 
-One design equation is set against the simulated figure. The code per event
-is ΔV_C · g_F · g_S / LSB, with the follower gain g_F = 0.819, the sampler
-gain g_S = 0.318 and the LSB of 0.325 mV at the hold nodes from the noise
-bench at tt. With the step bench's 8.31 mV it gives 6.67 codes per event,
-0.6 % above the count bench's 6.63. The step equation of section 1 is not set
-against a run, because V_T5 under the event's source level and C_OV5 were not
-extracted from one, so only the step itself is measured.
+Two design equations are set against the simulated figures. The code per
+event is ΔV_C · g_F · g_S / LSB, with the follower gain g_F, the sampler gain
+g_S and the LSB at the hold nodes from the noise bench at tt (0.818, 0.315
+and 0.325 mV). With the step bench's 8.45 mV it gives 6.69 codes per event,
+0.4 % above the count bench's 6.66.
+
+The step equation of section 1 is set against the pixel bench at each
+corner. C_P and C_T come from AC runs at P and at C, V_T5 is V_EB less X's
+peak in the first event, and C_OV5 is C_P times the share of an AC drive of
+the anode that reaches P with M5 off. The terms and both equations' errors
+are given below, from the pixel bench of the second CI run on the extracted
+tile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - C_P at V_S (fF)
+     - 2.630
+     - 2.629
+     - 2.631
+     - 2.631
+   * - C̄_P at the middle of X's swing (fF)
+     - 2.540
+     - 2.546
+     - 2.537
+     - 2.532
+   * - C_T (fF)
+     - 204.1
+     - 223.3
+     - 223.4
+     - 184.8
+   * - C_OV5 (fF)
+     - 0.102
+     - 0.101
+     - 0.100
+     - 0.104
+   * - X's peak, V_S = 0.200 V, V_EB = 1.981 V (V)
+     - 1.074
+     - 1.002
+     - 1.021
+     - 1.145
+   * - Step, pixel bench (mV)
+     - 8.45
+     - 7.00
+     - 7.28
+     - 10.16
+   * - Plain equation (mV, error)
+     - 10.27, +21.6 %
+     - 8.54, +22.1 %
+     - 8.78, +20.6 %
+     - 12.32, +21.3 %
+   * - Corrected equation (mV, error)
+     - 8.43, −0.2 %
+     - 6.91, −1.2 %
+     - 7.11, −2.4 %
+     - 10.21, +0.5 %
+
+The plain equation reads 21 to 22 % high. A probe run on a copy of the deck
+at tt integrated the current through M5's drain over one event and found
+1.70 fC leaving C, where X's rise less the overlap term needs 2.01 fC. The
+rest comes from the two terms that the corrected equation adds. C̄_P, read
+at the middle of X's swing, is about 3.5 % below C_P at V_S, and C_CH5 is
+0.15 fF, about a quarter of M5's 0.66 fF of gate to channel, fitted once at tt. The
+corrected equation then stays within 2.5 % of the run at every corner.
 
 6 Noise budget
 ==============
@@ -432,7 +628,7 @@ extracted from one, so only the step itself is measured.
 The read noise is an estimate built from .noise, the kT/C of every sampling
 phase and the quantisation, since the transient analysis is noiseless. Its
 terms at each corner are given below in event rms, from the noise bench of
-the CI run on the extracted tile.
+the second CI run, on the extracted tile and readout.
 
 .. list-table::
    :header-rows: 1
@@ -444,43 +640,43 @@ the CI run on the extracted tile.
      - ff_hot
    * - Pixel reset, two resets
      - 0.024
-     - 0.026
-     - 0.029
-     - 0.023
+     - 0.025
+     - 0.028
+     - 0.022
    * - Pixel follower and column source
      - 0.014
      - 0.015
-     - 0.018
+     - 0.017
      - 0.013
    * - Clamps, both sides
-     - 0.039
-     - 0.046
-     - 0.053
-     - 0.035
+     - 0.038
+     - 0.045
+     - 0.052
+     - 0.034
    * - Comparator
+     - 0.032
+     - 0.030
+     - 0.039
      - 0.035
-     - 0.033
-     - 0.043
-     - 0.037
    * - Quantisation
      - 0.043
-     - 0.053
+     - 0.052
      - 0.051
      - 0.036
    * - Total, root sum of squares
-     - 0.073
-     - 0.083
-     - 0.092
-     - 0.068
+     - 0.072
+     - 0.081
+     - 0.089
+     - 0.066
 
-The comparator's input-referred estimate is 59 to 98 µV rms over the corners,
+The comparator's input-referred estimate is 55 to 91 µV rms over the corners,
 inside its 130 µV budget.
 
 .. figure:: noise_budget.png
    :width: 80 %
 
-   Read-noise terms at each corner, noise bench of the CI run, extracted
-   tile, estimate.
+   Read-noise terms at each corner, noise bench of the second CI run,
+   extracted tile and readout, estimate.
 
 7 Column model
 ==============
@@ -500,8 +696,10 @@ The model bench takes every parameter from its own runs at each corner: the
 CDAC and sampling capacitances from the netlist, the gains, LSB and noise
 terms from the noise deck, and step0 and n_sat from a 60-event step run of
 the extracted tile. It then simulates one row of the transistor column at 0
-and at 20 events and compares the signal codes. The figures are given below
-from the CI run.
+and at 20 events and compares the signal codes. The CDAC and sampler
+capacitances now come from the extracted netlists, where each wiring
+capacitance joins the element of the nets it touches. The figures are given
+below from the second CI run.
 
 .. list-table::
    :header-rows: 1
@@ -514,29 +712,29 @@ from the CI run.
      - Error
      - Resolved peaks
    * - tt
-     - 8.33
-     - 4160
+     - 8.47
+     - 4003
      - 134
      - 133
      - 0.75 %
      - 11
    * - ss_cold
-     - 6.88
-     - 4152
+     - 7.02
+     - 4056
      - 110
      - 109
      - 0.92 %
      - 11
    * - ss_hot
-     - 7.16
-     - 4162
+     - 7.30
+     - 4063
+     - 113
      - 112
-     - 112
-     - 0.0 %
+     - 0.89 %
      - 11
    * - ff_hot
-     - 10.02
-     - 3675
+     - 10.19
+     - 3539
      - 161
      - 160
      - 0.63 %
@@ -549,13 +747,13 @@ the lowest bin between it and each neighbour.
 .. figure:: poisson_histogram.png
    :width: 80 %
 
-   Model histogram at tt, model bench of the CI run.
+   Model histogram at tt, model bench of the second CI run.
 
 The dnl bench measures every element of both CDACs in each of 20 mismatch
 samples, by switching one element at a time with the hold nodes floating,
 and finds each code's transition level in the model's converter by
-bisection. In the CI run the worst DNL was 0.325 LSB (sample 6, at code 639,
-a major transition) and the smallest worst case 0.106 LSB, against the
+bisection. On the extracted CDAC, in the second CI run, the worst DNL was
+0.338 LSB (sample 1) and the smallest worst case 0.074 LSB, against the
 specification's ±0.5 LSB.
 
 8 SAR logic and flow
@@ -565,12 +763,12 @@ The logic bench drives ``rtl/filcount_sar.sv`` through the model's converter
 in Icarus. It converts 0 to 40 events at the smallest and largest step and
 the centre of every code from 0 to 1023, checks every code against the one
 expected from the converter's own code width, and watches every output for an
-unknown value from reset onward. In the CI run it made 5392 checks with no
+unknown value from reset onward. In the second CI run it made 5392 checks with no
 failure and no unknown output.
 
 ``flow/flow.tcl`` runs the stock OpenROAD flow on sg13g2_stdcell for the SAR
 control at 16 MHz with the slow and fast corners and a 5 % derate, and then
-times the routed block at each corner on its own. The CI run routed it with
+times the routed block at each corner on its own. The second CI run routed it with
 no violation, with a worst setup slack of 5.59 ns at the slow corner and a
 worst hold slack of 0.180 ns at the fast corner. The wire parasitics come
 from the flow's one typical RC rule file at both corners.
@@ -579,8 +777,11 @@ from the flow's one typical RC rule file at both corners.
 =================
 
 Each block's short bench ran once at eight crossings of the specification's
-ranges, outside CI, through ``make crossed`` on the design as signed off here,
-with the extracted tile. The crossings are given below. The low supply is
+ranges, outside CI, through ``make crossed``, on the design as it stood with
+the extracted tile, the schematic readout, M3's drain on VDD and the
+row-driver rail at min(VDD, 3.3 V). ``make crossed`` has not been run on the
+drawn readout, so the tables below are those of the earlier design. The
+crossings are given below. The low supply is
 2.97 V and 1.08 V, the high supply 3.63 V and 1.32 V.
 
 .. list-table::
@@ -704,7 +905,9 @@ and so was every count row at the three high-supply crossings.
      - 0.038
 
 The count bench ran at the three crossings with the 3.63 V supply, where the
-largest hv gate-source voltage had not been measured before. It ran there
+largest hv gate-source voltage had not been measured before. That figure
+read only |V_GS| and left M3's 3.63 V between gate and drain out, which the
+hv stress row of section 5 now covers. It ran there
 again after the logic's input bridges changed to 1 ns
 (``signoff sim corners/crossed.toml count``) and gave the same figures, which
 are given below.

@@ -209,8 +209,8 @@ The column as signed off with the tile drawn and the readout schematic was
 reviewed by reading its netlists and decks and by running its benches at
 single corners, with waveforms and altered copies. Its findings and the
 repairs made with the drawn readout are listed below. The figures are those
-of the CI run of ``signoff run signoff/filcount.toml`` on the extracted tile
-and readout given in the datasheet.
+of the CI run of ``signoff run signoff/filcount.toml`` at commit d1a3e80,
+on the extracted tile and readout, which the datasheet gives.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,8 @@ and readout given in the datasheet.
        |V_GB| of every hv device of the pixel and the readout over the whole
        run, and the row-driver rail is min(VDD, 3.25 V), since a rail at the
        rating left no room for the kicks of neighbouring edges.
-     - row hv_stress (count, at most 3.3 V at every corner, STRESS_RESULT)
+     - row hv_stress (count, at most 3.3 V at every corner, 3.267 V for M4
+       at ff_hot)
    * - 19
      - M6's spread was judged only at tt (σ(ln I) = 0.274). At ss_cold the
        same 30 samples gave 0.327, above the 0.30 that the pixel deck's
@@ -240,8 +241,9 @@ and readout given in the datasheet.
      - moderate
      - M6 is 0.36 µm by 2.2 µm, 32 % more gate, in the schematic, the
        replica and the tile. The spread row is judged at tt and at ss_cold.
-     - row discharge_spread (SPREAD_RESULT); first_event, second_event,
-       dwell_share and tile_step hold again
+     - row discharge_spread (0.237 at tt and 0.282 at ss_cold over 30
+       samples); first_event, second_event, dwell_share and tile_step hold
+       again (0.989, 0.991, 3.5 % and 7.00 to 10.16 mV)
    * - 20
      - The step equation was never set against a run.
      - moderate
@@ -250,7 +252,8 @@ and readout given in the datasheet.
        to P. It reads 21 % high, and the corrected equation adds C_P's fall
        over X's swing and the anode's charge through M5's channel.
      - pixel bench figures equation_error_pct and corrected_error_pct
-       (EQUATION_RESULT)
+       (plain equation +20.6 to +22.1 %, corrected −2.4 to +0.5 % over
+       the corners)
    * - 21
      - The comparator deck's negative sample read −0.14 mV, not the −0.2 mV
        that comparator_sign claims, because the comparator's tail drifted
@@ -259,4 +262,4 @@ and readout given in the datasheet.
      - Both sides of the second row release together and the −0.2 mV comes
        from a step of the P side's VREFP.
      - rows comparator_positive_sample and comparator_negative_sample
-       (within 10 % of 0.2 mV, SAMPLE_RESULT)
+       (within 10 % of 0.2 mV, 0.196 to 0.197 mV and −0.1997 to −0.2005 mV)

@@ -315,6 +315,44 @@ below the LSB-side clamp's corner.
 The planted fault of the adc_dnl row patched the CDAC netlist's estimated
 LSB-side load, which left the netlist when the CDAC was drawn, and a netlist
 patch no longer reaches the extracted CDAC that the dnl bench simulates. The
-fault now draws the bridge 6.2 µm long in place of 5.89 µm in the generator,
-the netlist and the layout alike, so LVS still matches and the dnl bench
-must find it.
+fault was first drawn as a bridge 6.2 µm long in place of 5.89 µm, in the
+generator, the netlist and the layout alike, so that LVS still matches. That
+made every 32-code transition move by about 1.5 LSB, the converter lost its
+monotonic order, and the dnl bench stopped in every sample with no figure,
+which is no catch. The bridge of the fault is now 6.0 µm long, which moves
+the transitions by about half an LSB, and the 20 samples give 0.50 to
+0.78 LSB against the 0.5 LSB row.
+
+1.30 Comparator fault no longer simulated
+-----------------------------------------
+
+The planted fault of comparator_sign crossed the latch nodes onto the SR
+latch in the comparator's netlist. Once the comparator was drawn, that patch
+no longer matched the layout, the extracted netlist lost the inner net names
+that the comparator deck probes, and the deck gave no figure. The fault is
+now a slip of the subcircuit line, which lists outn before outp. LVS compares
+ports by name and still matches, the extracted netlist keeps the schematic's
+port order, and every decision reads crossed (0 of 6 correct at tt).
+
+1.31 Model column deck stopped with the drawn comparator
+--------------------------------------------------------
+
+With the extracted comparator, the model bench's column deck stopped at tt
+with "timestep too small" at 30.04 µs, during the conversion of the 0-event
+row, at its 2 ns maximum step. It is the fragile event of the comparator's
+regeneration met in the count bench before. Runs at 1.5 ns and 1 ns went
+through, and the deck now steps at most 1.5 ns. The count bench, whose read
+slots keep 2 ns steps, ran to the end at the four corners.
+
+1.32 Droop figure took the closing edge of the gate
+---------------------------------------------------
+
+The droop bench's figure at ss_hot rose from 0.039 to 0.13 to 0.16 event
+once M3's drain moved to TGB. The bench measures C from 50 ns before the gate
+closes to the end of the hold, so it takes the closing edge, and M3's drain
+diffusion on TGB now couples about 0.06 fF to C, where it coupled to the
+steady supply before. TGB's rise of 2.97 V then lifts C by about 0.9 mV. The
+opening edge lowers C by the same amount at the start of every exposure, so
+the pair cancels in every count, as the zero-event offset shows. Less that
+kick, taken from the extracted coupling, the drift over the hold stays near
+0.1 mV as before, and the stretch row is still met.

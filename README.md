@@ -17,46 +17,54 @@ Filcount is a photon-counting SPAD pixel column for IHP SG13G2. Each pixel is a 
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the corners (tt, ss_cold, ss_hot and ff_hot). The figures come from the CI run of `signoff run signoff/filcount.toml` on a clean clone, which simulates the pixel tile as extracted from its drawn layout, the column source, CDS sampler, CDAC and comparator from their schematics, and the real-number column model in Icarus with parameters from its own block runs. Its verdict is SIGNOFF PASS, with nothing pending. The drawn tile passes `signoff run signoff/tile.toml` (DRC, LVS and its extracted step at every corner) with SIGNOFF PASS.
+The table gives every row of the specification with its least, typical (tt) and greatest figure over the corners tt, ss_cold, ss_hot and ff_hot, from two CI runs of `signoff run signoff/filcount.toml` on a clean clone. The schematic-readout columns come from the landed commit 3762b65, which simulated the pixel tile as extracted from its layout and the column source, sampler, CDAC and comparator from their schematics. The extracted-readout columns come from commit d1a3e80, which simulates every block as extracted from its drawn layout, with no schematic simulation of any listed cell, and ended with SIGNOFF PASS and nothing pending. Both run the real-number column model in Icarus with parameters from its own block runs.
 
-| Row | Limit | Result | Where | Bench | Source |
+| Row | Limit | Schematic readout, 3762b65: least / typical / greatest | Extracted readout, d1a3e80: least / typical / greatest | Bench | Source |
 |---|---|---|---|---|---|
-| Whole column resolves events, typical | ≥ 3 LSB/event | 6.63 LSB/event | tt | count | extracted tile, schematic readout |
-| Whole column resolves events, every corner | ≥ 3 LSB/event | 5.43 LSB/event | ss_cold | count | extracted tile, schematic readout |
-| Counting INL at 0 to 40 events, typical | ≤ 0.25 event | 0.060 event | tt | count | extracted tile, schematic readout |
-| Counting INL at 0 to 40 events, every corner | ≤ 0.35 event | 0.074 event | ss_cold | count | extracted tile, schematic readout |
-| Row read and converted | ≤ 2 µs | 1.559 µs | every corner | count | extracted tile, schematic readout |
-| Analogue column power, SAR logic excluded | ≤ 50 µW | 22.8 µW | tt | count | extracted tile, schematic readout |
-| Counter step at nominal V_S | 6 to 12 mV | 6.87 to 9.99 mV | ss_cold, ff_hot | step | extracted tile |
-| Step spread from device mismatch | ≤ 4 % | 1.69 % (30 samples) | tt | step | extracted tile |
-| Read noise estimate | ≤ 0.15 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
-| Read noise estimate, stretch | ≤ 0.10 event rms | 0.092 event rms | ss_hot | noise | extracted tile, estimate |
-| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.039 event | ss_hot | droop | extracted tile |
-| ADC DNL with CDAC mismatch | within ±0.5 LSB | 0.325 LSB (worst of 20 samples, 0.106 at best) | tt | dnl | model with each sample's CDAC capacitances |
-| Model code at 20 events against the transistors | ≤ 3 % | 0.92 % | ss_cold | model | model against extracted tile, schematic readout |
-| Resolved Poisson peaks at a mean of 5 events | ≥ 11 | 11 | every corner | model | model |
-| SAR logic bench failures and unknown outputs | 0 | 0 and 0 of 5392 checks | no corner | logic | RTL with the model's converter |
-| SAR flow violations and slack | 0, ≥ 0 ns | 0, setup 5.59 ns, hold 0.180 ns | slow and fast, 5 % derate | flow | stock OpenROAD flow |
+| Whole column resolves events | ≥ 3 LSB/event | 5.43 (ss_cold) / 6.63 / 7.97 (ff_hot) | 5.45 (ss_cold) / 6.66 / 7.98 (ff_hot) | count | transistors |
+| Counting INL at 0 to 40 events | ≤ 0.25 event at tt, ≤ 0.35 | 0.050 / 0.060 / 0.074 (ss_cold) | 0.000 / 0.060 / 0.060 (tt) | count | transistors |
+| Row read and converted | ≤ 2 µs | 1.559 µs at every corner | 1.559 µs at every corner | count | transistors |
+| Analogue column power, SAR logic excluded | ≤ 50 µW at tt | 22.8 µW | 23.2 µW | count | transistors |
+| Counter step at nominal V_S | 6 to 12 mV | 6.87 (ss_cold) / 8.31 / 9.99 (ff_hot) mV | 7.00 (ss_cold) / 8.45 / 10.16 (ff_hot) mV | step | extracted tile |
+| Step spread from device mismatch | ≤ 4 % | 1.69 % (30 samples at tt) | 1.56 % (30 samples at tt) | step | extracted tile |
+| Read noise estimate | ≤ 0.15 event rms, stretch ≤ 0.10 | 0.068 / 0.073 / 0.092 (ss_hot) | 0.066 / 0.072 / 0.089 (ss_hot) | noise | .noise estimate |
+| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.035 / 0.039 (ss_hot) | 0.124 / 0.133 (ss_hot), with the gate's closing edge | droop | transistors |
+| ADC DNL with CDAC mismatch | within ±0.5 LSB | 0.106 to 0.325 LSB (20 samples at tt) | 0.074 to 0.338 LSB (20 samples at tt) | dnl | model with each sample's CDAC |
+| Model code at 20 events against the transistors | ≤ 3 % | 0.0 / 0.75 / 0.92 % (ss_cold) | 0.63 / 0.75 / 0.92 % (ss_cold) | model | model against transistors |
+| Resolved Poisson peaks at a mean of 5 events | ≥ 11 | 11 at every corner | 11 at every corner | model | model |
+| SAR logic bench failures and unknown outputs | 0 | 0 and 0 of 5392 checks | 0 and 0 of 5392 checks | logic | RTL with the model's converter |
+| SAR flow violations and slack | 0, ≥ 0 ns | 0, setup 5.59 ns, hold 0.180 ns | 0, setup 5.59 ns, hold 0.180 ns | flow | stock OpenROAD flow |
 
-The same run judges the rows of the project's own below, and prints two figures for review.
+The same run of d1a3e80 judges the rows of the project's own below, with the worst figure and its corner.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.019 event | tt | count |
-| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.041 event | ss_hot | count |
-| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | ff_hot | pixel |
-| First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.990 | ss_hot | pixel |
-| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.992 | ss_hot | pixel |
-| M6's charge during the anode dwell at 4.5σ strong, share of the step | ≤ 5 % | 3.1 % | ss_hot | pixel |
-| Spread σ of ln I of M6 against its replica | ≤ 0.30 | 0.274 (30 samples) | tt | discharge |
-| Spread of C_P over the four pixels, (max − min)/mean | ≤ 3 % | 0.21 % | tt | pixel |
-| Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 16.8 ns | ss_hot | comparator |
+| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.016 event | ss_cold | count |
+| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.042 event | ss_hot | count |
+| Largest \|V_GS\|, \|V_GD\| or \|V_GB\| of any hv device of pixel and readout | ≤ 3.3 V | 3.267 V (M4) | ff_hot | count |
+| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | ss_hot | pixel |
+| First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.989 | ss_hot | pixel |
+| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.991 | ss_hot | pixel |
+| M6's charge during the anode dwell at 4.5σ strong, share of the step | ≤ 5 % | 3.5 % | ss_hot | pixel |
+| Spread σ of ln I of M6 against its replica, 30 samples | ≤ 0.30 | 0.282 (0.237 at tt) | ss_cold | discharge |
+| Spread of C_P over the four pixels, (max − min)/mean | ≤ 3 % | 0.17 % | ss_cold | pixel |
+| Comparator clock edge to decision at 0.2 mV | ≤ 25 ns | 17.2 ns | ss_hot | comparator |
 | Correct comparator decisions at ±0.2 mV | 6 of 6 | 6 of 6 | every corner | comparator |
-| CDAC step error at the major transitions, no mismatch | ≤ 0.15 LSB | 0.008 LSB | ss_hot | cdac |
-| Largest hv gate-source voltage, pixel a0 of the 40-event tile and the CDS clamps (review) | 3.3 V rating | 3.10 V | ff_hot | count |
-| Column at the signal sample of 40 events (review) | above the sink's compliance | 0.64 V | ss_cold | count |
+| Positive and negative samples of the comparator deck | 0.18 to 0.22 mV in magnitude | 0.196 and −0.200 mV | tt, ss_hot | comparator |
+| CDAC step error at the major transitions, no mismatch | ≤ 0.15 LSB | 0.076 LSB | ff_hot | cdac |
+| hold_p against hold_n capacitance (2394 fF at tt) | ≤ 1 % | 0.045 % | ff_hot | hold |
 
-The extracted C_P is 2.49 to 2.50 fF in every pixel at every corner (the pixel bench's AC measurement). Each block's short bench also ran once at eight crossed corners of supply, temperature, process and passives through `make crossed`, outside CI, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, would stand with its reason in `signoff/pending`, which CI prints. The list is empty.
+Each drawn block passes its own configuration with SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, its width as a goal and its row on the extracted block at every corner. Their sizes and rows are given below.
+
+| Configuration | Block, width × height | Row of its own | Worst figure |
+|---|---|---|---|
+| signoff/tile.toml | 2×2 pixel tile, 26 × 26 µm | extracted step 6 to 12 mV | 7.00 to 10.16 mV |
+| signoff/colsource.toml | column source, 26 × 12 µm | compliance ≤ 0.4 V | 0.256 V (ss_hot) |
+| signoff/cds.toml | sampler side, 26 × 30 µm | hold node within 0.1 LSB of VCM within 200 ns of a 1 V column step | 164.5 ns (ss_hot) |
+| signoff/cdac.toml | CDAC side, 21.3 × 237.1 µm | step error at the major transitions ≤ 0.15 LSB | 0.076 LSB (ff_hot) |
+| signoff/comparator.toml | comparator, 26 × 38.3 µm | six correct decisions at ±0.2 mV | 6 of 6 |
+
+The step equation of the datasheet reads 21 % high against the pixel bench, and its corrected form, which adds C_P's fall over X's swing and the anode's charge through M5's channel, lies within 2.5 % at every corner. Each block's short bench also ran once at eight crossed corners through `make crossed`, outside CI, on the earlier design with the schematic readout, and the datasheet holds that table. Every row that is not met, and every part that is not built yet, would stand with its reason in `signoff/pending`, which CI prints. The list is empty.
 
 ## Use
 
@@ -74,7 +82,7 @@ Pass the tests (the measurement code, the generated netlists, the SAR testbench 
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, the two side by side, and prints `signoff/pending`. A whole CI run on a clean clone with an empty HOME took 26 minutes 38 seconds on 8 cores and ended with SIGNOFF PASS for both configurations. Its longest part is the count bench at ss_cold, 22.5 minutes of one core in that run, while the other corners took 15 to 16 minutes each beside it.
+`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, all six side by side, and prints `signoff/pending`. The CI run of d1a3e80 on a clean clone with an empty HOME took 31 minutes 33 seconds on 8 cores and ended with SIGNOFF PASS for all six configurations. Its longest part is the count bench on the extracted readout, which took 18.6 minutes at tt, 26.9 at ss_cold, 17.6 at ss_hot and 18.5 at ff_hot, each on one core beside the others.
 
 `make model`, `make logic` and `make flow` run the column model bench at the typical corner, the SAR logic bench and the OpenROAD flow of the SAR control. `make plots` draws the datasheet's curves from the last `signoff run` into `doc/`, with matplotlib installed into `build/venv` from PyPI.
 
