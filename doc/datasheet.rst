@@ -499,7 +499,7 @@ extracted readout, with the worst value and its corner.
      - ≤ 3 %
      - 0.17 %
      - ss_cold
-   * - Largest |V_GS|, |V_GD| or |V_GB| of any hv device
+   * - Largest \|V_GS\|, \|V_GD\| or \|V_GB\| of any hv device
      - ≤ 3.3 V
      - 3.267 V (M4)
      - ff_hot
@@ -906,7 +906,7 @@ and so was every count row at the three high-supply crossings.
 
 The count bench ran at the three crossings with the 3.63 V supply, where the
 largest hv gate-source voltage had not been measured before. That figure
-read only |V_GS| and left M3's 3.63 V between gate and drain out, which the
+read only \|V_GS\| and left M3's 3.63 V between gate and drain out, which the
 hv stress row of section 5 now covers. It ran there
 again after the logic's input bridges changed to 1 ns
 (``signoff sim corners/crossed.toml count``) and gave the same figures, which

@@ -224,12 +224,12 @@ on the extracted tile and readout, which the datasheet gives.
    * - 18
      - M3's drain sat on VDD. With the gate open TGB is at 0 V, so at 3.63 V
        M3 saw 3.63 V between gate and drain for the whole exposure, and the
-       stress figure read only |V(TGB) − V(X)|. The CDS and LSB-side clamps
+       stress figure read only \|V(TGB) − V(X)\|. The CDS and LSB-side clamps
        were drawn at L = 0.45 µm although their gates swing to the row rail.
      - serious
      - M3's drain joins its gate on TGB in the schematic and the tile. The
-       clamps are 0.6 µm long. The stress figure takes |V_GS|, |V_GD| and
-       |V_GB| of every hv device of the pixel and the readout over the whole
+       clamps are 0.6 µm long. The stress figure takes \|V_GS\|, \|V_GD\| and
+       \|V_GB\| of every hv device of the pixel and the readout over the whole
        run, and the row-driver rail is min(VDD, 3.25 V), since a rail at the
        rating left no room for the kicks of neighbouring edges.
      - row hv_stress (count, at most 3.3 V at every corner, 3.267 V for M4

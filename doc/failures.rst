@@ -226,7 +226,7 @@ about 57 s.
 1.21 Row lines rose above the hv rating
 ---------------------------------------
 
-The count bench's stress figure, widened to |V_GS|, |V_GD| and |V_GB| of
+The count bench's stress figure, widened to \|V_GS\|, \|V_GD\| and \|V_GB\| of
 every hv device, read 3.317 V at tt with the row-driver rail at 3.3 V. The
 row lines are driven through 1 kΩ, and each edge of a neighbouring line or
 of the pixel's own nodes kicks them above the rail for a few nanoseconds. In
