@@ -21,16 +21,16 @@ The table gives every row of the specification with its least, typical (tt) and 
 
 | Row | Limit | Schematic readout, 3762b65: least / typical / greatest | Extracted readout, d1a3e80: least / typical / greatest | Bench | Source |
 |---|---|---|---|---|---|
-| Whole column resolves events | ≥ 3 LSB/event | 5.43 (ss_cold) / 6.63 / 7.97 (ff_hot) | 5.45 (ss_cold) / 6.66 / 7.98 (ff_hot) | count | transistors |
-| Counting INL at 0 to 40 events | ≤ 0.25 event at tt, ≤ 0.35 | 0.050 / 0.060 / 0.074 (ss_cold) | 0.000 / 0.060 / 0.060 (tt) | count | transistors |
-| Row read and converted | ≤ 2 µs | 1.559 µs at every corner | 1.559 µs at every corner | count | transistors |
-| Analogue column power, SAR logic excluded | ≤ 50 µW at tt | 22.8 µW | 23.2 µW | count | transistors |
+| Whole column resolves events | ≥ 3 LSB/event | 5.43 (ss_cold) / 6.63 / 7.97 (ff_hot) | 5.45 (ss_cold) / 6.66 / 7.98 (ff_hot) | count | extracted tile, readout as each column head says |
+| Counting INL at 0 to 40 events | ≤ 0.25 event at tt, ≤ 0.35 | 0.050 / 0.060 / 0.074 (ss_cold) | 0.000 / 0.060 / 0.060 (tt) | count | extracted tile, readout as each column head says |
+| Row read and converted | ≤ 2 µs | 1.559 µs at every corner | 1.559 µs at every corner | count | extracted tile, readout as each column head says |
+| Analogue column power, SAR logic excluded | ≤ 50 µW at tt | 22.8 µW | 23.2 µW | count | extracted tile, readout as each column head says |
 | Counter step at nominal V_S | 6 to 12 mV | 6.87 (ss_cold) / 8.31 / 9.99 (ff_hot) mV | 7.00 (ss_cold) / 8.45 / 10.16 (ff_hot) mV | step | extracted tile |
 | Step spread from device mismatch | ≤ 4 % | 1.69 % (30 samples at tt) | 1.56 % (30 samples at tt) | step | extracted tile |
-| Read noise estimate | ≤ 0.15 event rms, stretch ≤ 0.10 | 0.068 / 0.073 / 0.092 (ss_hot) | 0.066 / 0.072 / 0.089 (ss_hot) | noise | .noise estimate |
-| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.035 / 0.039 (ss_hot) | 0.124 / 0.133 (ss_hot), with the gate's closing edge | droop | transistors |
+| Read noise estimate | ≤ 0.15 event rms, stretch ≤ 0.10 | 0.068 / 0.073 / 0.092 (ss_hot) | 0.066 / 0.072 / 0.089 (ss_hot) | noise | extracted tile, readout as each column head says, estimate |
+| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.035 / 0.039 (ss_hot) | 0.124 / 0.133 (ss_hot), with the gate's closing edge | droop | extracted tile |
 | ADC DNL with CDAC mismatch | within ±0.5 LSB | 0.106 to 0.325 LSB (20 samples at tt) | 0.074 to 0.338 LSB (20 samples at tt) | dnl | model with each sample's CDAC |
-| Model code at 20 events against the transistors | ≤ 3 % | 0.0 / 0.75 / 0.92 % (ss_cold) | 0.63 / 0.75 / 0.92 % (ss_cold) | model | model against transistors |
+| Model code at 20 events against the transistors | ≤ 3 % | 0.0 / 0.75 / 0.92 % (ss_cold) | 0.63 / 0.75 / 0.92 % (ss_cold) | model | model against the transistor column, readout as each column head says |
 | Resolved Poisson peaks at a mean of 5 events | ≥ 11 | 11 at every corner | 11 at every corner | model | model |
 | SAR logic bench failures and unknown outputs | 0 | 0 and 0 of 5392 checks | 0 and 0 of 5392 checks | logic | RTL with the model's converter |
 | SAR flow violations and slack | 0, ≥ 0 ns | 0, setup 5.59 ns, hold 0.180 ns | 0, setup 5.59 ns, hold 0.180 ns | flow | stock OpenROAD flow |
