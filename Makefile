@@ -35,15 +35,16 @@ $(TB_VVP): rtl/filcount_sar_tb.sv $(RTL)
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
 
-# One Magic script a block, each writing build/layout/CELL.gds.
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+# One Magic script a block, each writing build/layout/CELL.gds, with the
+# painting helpers of layout/draw.tcl.
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/filcount_*.tcl)))
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 PICTURES     := $(LAYOUT_CELLS:%=doc/%.png)
 
 layout: $(LAYOUT_GDS)
 
 # Magic goes on after a failed command, so only a fresh GDS counts.
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(BUILD)/layout/$*.log 2>&1 \

@@ -356,3 +356,15 @@ opening edge lowers C by the same amount at the start of every exposure, so
 the pair cancels in every count, as the zero-event offset shows. Less that
 kick, taken from the extracted coupling, the drift over the hold stays near
 0.1 mV as before, and the stretch row is still met.
+
+1.33 A shared port helper changed the drawn devices
+---------------------------------------------------
+
+The five layout scripts carried the same painting helpers, which moved into
+``layout/draw.tcl``. With the port helper among them, every block's GDS
+differed from before in its contacts and Metal1, because a Tcl procedure
+named port, defined before the first device, shadows Magic's own port
+command, which the kit's device generators call. The shared file now holds
+only rect, square, via1 and via2, each script keeps its port helper after
+its last device, and every block's GDS equals the one drawn before in every
+layer and label.

@@ -32,33 +32,11 @@ set bridge_w 5.88
 set bridge_l 5.89
 
 drc off
+source layout/draw.tcl
 
 # ------------------------------------------------------------------------------
 # Drawing helpers, all in microns
 # ------------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# A square of half-width h around (x, y).
-proc square {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Vias with their metal pads.
-proc via1 {x y} {
-    square metal1 $x $y 0.15
-    square metal2 $x $y 0.15
-    square via1 $x $y 0.1
-}
-
-proc via2 {x y} {
-    square metal2 $x $y 0.15
-    square metal3 $x $y 0.15
-    square via2 $x $y 0.1
-}
 
 # Via3 and Via4 sit inside a line and a plate that both carry them.
 proc via3 {x y} {

@@ -17,34 +17,11 @@ set width 26.0
 set output build/layout/filcount_cds.gds
 
 drc off
+source layout/draw.tcl
 
 # ------------------------------------------------------------------------------
 # Drawing helpers, all in microns
 # ------------------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# A square of half-width h around (x, y).
-proc square {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Via1 with its Metal1 and Metal2 pads.
-proc via1 {x y} {
-    square metal1 $x $y 0.15
-    square metal2 $x $y 0.15
-    square via1 $x $y 0.1
-}
-
-# Via2 with its Metal2 and Metal3 pads.
-proc via2 {x y} {
-    square metal2 $x $y 0.15
-    square metal3 $x $y 0.15
-    square via2 $x $y 0.1
-}
 
 # An sg13_hv_nmos from the kit's generator, its diffusion centred on (x, y),
 # the gate contact below and the drain on the left.

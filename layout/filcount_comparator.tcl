@@ -17,22 +17,20 @@ set middle 13.0
 set output build/layout/filcount_comparator.gds
 
 drc off
+source layout/draw.tcl
+
 load filcount_comparator
 
 # ------------------------------------------------------------------------------
 # Drawing helpers, all in microns
 # ------------------------------------------------------------------------------
 
+# The comparator's rectangles take their corners in either order.
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
-}
-
-# A square of half-width h around (x, y).
-proc square {layer x y h} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # A wire 0.2 um wide from (x1, y1) to (x2, y2), straight or with one bend.
@@ -41,17 +39,6 @@ proc wire {layer x1 y1 x2 y2} {
     rect $layer [expr {$x2 - 0.1}] [expr {min($y1, $y2) - 0.1}] [expr {$x2 + 0.1}] [expr {max($y1, $y2) + 0.1}]
 }
 
-# Vias with their pads on both metals.
-proc via1 {x y} {
-    square metal1 $x $y 0.15
-    square metal2 $x $y 0.15
-    square via1 $x $y 0.1
-}
-proc via2 {x y} {
-    square metal2 $x $y 0.15
-    square metal3 $x $y 0.15
-    square via2 $x $y 0.1
-}
 proc via3 {x y} {
     square metal3 $x $y 0.2
     square metal4 $x $y 0.2

@@ -99,7 +99,7 @@ The folders of the project are listed below.
 | rtl/ | the SAR control and its self-checking testbench |
 | model/ | the real-number column model, its converter and their Icarus benches |
 | flow/ | the OpenROAD flow settings, constraints and script of the SAR control |
-| layout/ | one Magic Tcl script a drawn block: the 2×2 pixel tile, the column source, the sampler side, the CDAC side and the comparator |
+| layout/ | one Magic Tcl script a drawn block: the 2×2 pixel tile, the column source, the sampler side, the CDAC side and the comparator, with their shared painting helpers |
 | tools/ | Tcl measurement code, the capacitor reader of the model bench, the generators of the CDAC netlist and block decks, the crossed-corner runner and the datasheet's plot script |
 | tests/ | tests of the measurement code and the cosimulation with their cases, and the planted faults |
 | signoff/ | the configurations of the column and of each drawn block, the copies of the locked limits and the pending list |
