@@ -43,6 +43,9 @@ PICTURES     := $(LAYOUT_CELLS:%=doc/%.png)
 
 layout: $(LAYOUT_GDS)
 
+# The strip places the drawn blocks as built, so it follows them.
+$(BUILD)/layout/filcount_readout.gds: $(filter-out %/filcount_readout.gds %/filcount_tile.gds,$(LAYOUT_GDS))
+
 # Magic goes on after a failed command, so only a fresh GDS counts.
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@

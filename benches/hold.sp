@@ -38,20 +38,20 @@ XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
 + outp outn vdd_lv 0 filcount_column
 
 * AC drive of each hold node, idle until its turn
-IHP 0 xcolumn.hold_p DC 0 AC 0
-IHN 0 xcolumn.hold_n DC 0 AC 0
+IHP 0 xcolumn.xreadout.hold_p DC 0 AC 0
+IHN 0 xcolumn.xreadout.hold_n DC 0 AC 0
 
 .csparam frequency_hz={fhold}
 
 .control
 alter ihp acmag = 1
 ac lin 1 $&frequency_hz $&frequency_hz
-let hold_p = imag(1/v(xcolumn.hold_p))/(2*pi*real(frequency))*1e15
+let hold_p = imag(1/v(xcolumn.xreadout.hold_p))/(2*pi*real(frequency))*1e15
 set hold_p_ff = "$&hold_p"
 alter ihp acmag = 0
 alter ihn acmag = 1
 ac lin 1 $&frequency_hz $&frequency_hz
-let hold_n = imag(1/v(xcolumn.hold_n))/(2*pi*real(frequency))*1e15
+let hold_n = imag(1/v(xcolumn.xreadout.hold_n))/(2*pi*real(frequency))*1e15
 set hold_n_ff = "$&hold_n"
 let hold_match_pct = abs($hold_p_ff - $hold_n_ff)/(($hold_p_ff + $hold_n_ff)/2)*100
 echo "hold_p_ff = $hold_p_ff"

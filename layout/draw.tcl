@@ -38,7 +38,8 @@ proc via2 {x y} {
 # edge keeps one place across the whole strip: its layer, its centre in x and
 # its width, in microns. Each block draws a track it carries from 0.3 um
 # inside one edge to 0.3 um inside the other, and the strip joins the ends
-# across each shared edge. Every other shape of a block keeps half its
+# across each shared edge. The vss track alone runs from edge to edge, so it
+# sets every block's outline and joins by abutment. Every other shape of a block keeps half its
 # layer's spacing from a shared edge, and TopMetal1 keeps 0.82 um.
 array set track {
     col    {metal2 0.55 0.3}

@@ -125,8 +125,8 @@ set width  26.0
 set middle 13.0
 set gap    0.24
 
-# Rails on Metal2, left to right
-array set rail {vss 0.45 vdd_lv 1.05 vrefp 1.65 vrefn 2.25}
+# Rails on Metal2, left to right, clear of the strip's column at x = 0.55
+array set rail {vss 1.1 vdd_lv 1.7 vrefp 2.3 vrefn 2.9}
 
 # Driver devices, then one Metal2 column for each signal
 set device_x 3.4
@@ -326,9 +326,9 @@ box values ${left}um [expr {$centre_y - 2.64}]um ${opening}um [expr {$centre_y +
 erase metal6
 dummy msb $left [msb_y 8] left
 
-# Hold down to the bridge's bottom plate, and up to the block's edge
+# Hold down to the bridge's bottom plate, and up to its track at the edge
 rect metal6 12.0 [expr {$tab_via - 0.82}] 14.0 $sheet_bottom
-rect metal6 12.0 $sheet_top 14.0 $height
+rect metal6 12.0 $sheet_top 14.0 [expr {$height - $track_end}]
 
 # LSB-side sheet over the LSB array, and up to the bridge's top plate
 set left  [plate_x lsb left]
@@ -370,10 +370,27 @@ fet mcl hv_nmos 0.3 0.6 $device_x $clamp_y
 lassign $pads(hv_nmos,0.3) gate_y pad_x pad_y
 rect metal1 [expr {$device_x + $pad_x - 0.13}] [expr {$clamp_y + $pad_y - 0.1}] \
     $drop_x [expr {$clamp_y + $pad_y + 0.1}]
-rect metal1 [expr {$device_x - 0.15}] [expr {$clamp_y + $gate_y - 0.08}] \
-    [expr {$device_x + 0.15}] [expr {$clamp_y + $gate_y + 0.6}]
 rect metal1 2.5 [expr {$clamp_y + $pad_y - 0.1}] \
     [expr {$device_x - $pad_x + 0.13}] [expr {$clamp_y + $pad_y + 0.1}]
+
+# Source under the device to the vcm track
+set source_y [expr {$clamp_y - 0.675}]
+set source_x [lindex $track(vcm) 1]
+rect metal1 2.5 [expr {$source_y - 0.1}] 2.7 [expr {$clamp_y + $pad_y}]
+rect metal1 2.5 [expr {$source_y - 0.1}] $source_x [expr {$source_y + 0.1}]
+stack vcmstack $source_x $source_y metal4
+track vcm [expr {$source_y - 0.36}] [expr {$height - $track_end}]
+
+# Gate over the device to the clamp track
+# The gate's stack sits 1.3 um above the device, so that its Metal2 and
+# Metal4 keep their spacing from the drain's stack.
+set gate_top [expr {$clamp_y + 1.3}]
+set gate_x [lindex $track(clamp) 1]
+rect metal1 [expr {$device_x - 0.15}] [expr {$clamp_y + $gate_y - 0.08}] \
+    [expr {$device_x + 0.15}] [expr {$gate_top + 0.1}]
+rect metal1 $device_x [expr {$gate_top - 0.1}] $gate_x [expr {$gate_top + 0.1}]
+stack clampstack $gate_x $gate_top metal4
+track clamp [expr {$gate_top - 0.36}] [expr {$height - $track_end}]
 
 # Its body tie, thick-oxide like the device
 set tie_y [expr {$clamp_y - 1.2}]
@@ -505,9 +522,26 @@ foreach y [list [expr {[msb_y 16] + $msb_plate / 2.0}] [expr {[lsb_y -1] + $lsb_
     via3 $middle $y
 }
 
-# Rails
-foreach net {vss vdd_lv vrefp vrefn} {
-    rect metal2 [expr {$rail($net) - 0.15}] 0 [expr {$rail($net) + 0.15}] $height
+# Tracks of the strip
+# The column passes on Metal2 and the others over the drivers on Metal4. VSS
+# alone runs from edge to edge, where it sets the block's outline and meets
+# its neighbours by abutment.
+track vss 0 $height
+foreach net {col vdd_lv vrefp vrefn} {
+    track $net $track_end [expr {$height - $track_end}]
+}
+
+# Rails, each joined to its track near both ends
+foreach net {vss vdd_lv vrefp vrefn} end {0.9 1.5 2.1 2.7} {
+    rect metal2 [expr {$rail($net) - 0.15}] $track_end \
+        [expr {$rail($net) + 0.15}] [expr {$height - $track_end}]
+    set x [lindex $track($net) 1]
+    foreach y [list $end [expr {$height - $end}]] {
+        via2 $rail($net) $y
+        rect metal3 $rail($net) [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        square metal3 $x $y 0.15
+        via3 $x $y
+    }
 }
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,9 @@
 # The block is 26 um wide, the width of the readout strip. The column line
 # runs up its left edge on Metal2, where the tile leaves it. The clamp, its
 # substrate tie and the lines across the strip sit in a band at the bottom,
-# and the sampling capacitor fills the rest.
+# the sampling capacitor fills the middle, and a band at the top takes the
+# hold node down to Metal4. The hold node leaves the bottom edge on TopMetal1
+# and the top edge on Metal4, both at the middle of the strip.
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/filcount_cds.tcl
@@ -59,10 +61,28 @@ foreach {net y} $lines {
     set line($net) $y
 }
 
-# Column line, Metal2, where the tile's column a runs
+# ------------------------------------------------------------------------------
+# Tracks of the readout strip
+# ------------------------------------------------------------------------------
+
+# Column, where the tile's column a runs, and the supplies and references
 set column 0.55
-set height 30.0
-rect metal2 [expr {$column - 0.15}] 0 [expr {$column + 0.15}] $height
+set height 32.2
+foreach net {col vdd_lv vrefp vrefn vcm} {
+    track $net $track_end [expr {$height - $track_end}]
+}
+
+# VSS alone runs from edge to edge, where it sets the block's outline and
+# meets its neighbours by abutment.
+track vss 0 $height
+
+# Clamp from its line to the CDAC side
+track clamp $track_end [expr {$line(clamp) + 0.2}]
+
+# Metal4 tracks on their Metal3 lines
+foreach net {vss clamp vcm} {
+    square via3 [lindex $track($net) 1] $line($net) 0.1
+}
 
 # ------------------------------------------------------------------------------
 # Sampling capacitor
@@ -83,7 +103,9 @@ stack colstack $column 8.5 metal2 metal5
 # Clamp to VCM
 # ------------------------------------------------------------------------------
 
-set clampx 6.0
+# The clamp sits right of the middle, so that its drain meets the hold node
+# where that leaves the bottom edge, clear of the tracks.
+set clampx 15.0
 set clampy 4.6
 fet mc 0.6 0.6 $clampx $clampy    ;# row-rail gate needs L of 0.6 um, settles to 0.1 LSB in 170 ns
 
@@ -94,29 +116,41 @@ rect metal2 [expr {$clampx - 0.1}] $line(clamp) [expr {$clampx + 0.1}] 3.8
 via2 $clampx $line(clamp)
 
 # Source down to the VCM line
-set sourcex 7.45
-rect metal1 6.36 4.5 [expr {$sourcex + 0.15}] 4.7
+set sourcex [expr {$clampx + 1.45}]
+rect metal1 [expr {$clampx + 0.36}] 4.5 [expr {$sourcex + 0.15}] 4.7
 via1 $sourcex $clampy
 rect metal2 [expr {$sourcex - 0.1}] $line(vcm) [expr {$sourcex + 0.1}] $clampy
 via2 $sourcex $line(vcm)
 
 # Drain up to the top plate
-# TopMetal1 comes down beside the clamp to a Metal5 island, well below the
-# bottom plate so that the island keeps the plate's spacing.
-set islandx 3.5
-rect metal1 $islandx 4.5 5.64 4.7
-stack holdstack $islandx $clampy metal1 metal5
-square via5 $islandx $clampy 0.31
-rect metal6 [expr {$islandx - 0.82}] [expr {$clampy - 0.82}] \
-    [expr {$islandx + 0.82}] 10.0
+# The hold node's TopMetal1 comes up from the bottom edge over a Metal5
+# island beside the clamp, well below the bottom plate so that the island
+# keeps the plate's spacing, and on into the top plate.
+rect metal1 $hold_x 4.5 [expr {$clampx - 0.36}] 4.7
+stack holdstack $hold_x $clampy metal1 metal5
+square via5 $hold_x $clampy 0.31
+rect metal6 [expr {$hold_x - 1.0}] $track_end [expr {$hold_x + 1.0}] 10.0
 
 # Substrate tie on VSS
-set tiex 9.0
+set tiex [expr {$clampx + 3.0}]
 square hvpsd $tiex $clampy 0.25
 square hvpsc $tiex $clampy 0.08
 via1 $tiex $clampy
 rect metal2 [expr {$tiex - 0.1}] $line(vss) [expr {$tiex + 0.1}] $clampy
 via2 $tiex $line(vss)
+
+# ------------------------------------------------------------------------------
+# Hold node to the comparator
+# ------------------------------------------------------------------------------
+
+# The top plate reaches up past the bottom plate to a Metal5 island, 0.29 um
+# above the plate, and the island drops to Metal4 by Via4. TopMetal1 stops
+# 0.9 um below the top edge, and Metal4 crosses it.
+set holdy 30.6
+rect metal6 [expr {$hold_x - 0.82}] 29.0 [expr {$hold_x + 0.82}] [expr {$holdy + 0.7}]
+square via5 $hold_x $holdy 0.31
+stack holdtop $hold_x $holdy metal4 metal5
+rect metal4 [expr {$hold_x - 0.1}] $holdy [expr {$hold_x + 0.1}] [expr {$height - $track_end}]
 
 # ------------------------------------------------------------------------------
 # Port labels on metal

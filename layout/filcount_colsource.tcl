@@ -2,9 +2,10 @@
 # filcount_colsource.tcl  Draws the cascoded column current sink
 # ==============================================================================
 # The block is 26 um wide, the width of the readout strip. The column line
-# runs up its left edge on Metal2, where the tile leaves it. The bias lines
-# and VSS cross the strip on Metal3 at the bottom. The cascode sits next to
-# the column and the sink beyond it, joined by a short Metal1 bar.
+# runs up its left edge on Metal2, where the tile leaves it, and the strip's
+# VSS beside it on Metal4. The bias lines and VSS cross the strip on Metal3 at
+# the bottom. The cascode sits next to the column and the sink beyond it,
+# joined by a short Metal1 bar.
 #
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/filcount_colsource.tcl
@@ -54,8 +55,14 @@ foreach {net y} $lines {
 }
 
 # Column line, Metal2, where the tile's column a runs
-set column 0.55
-rect metal2 [expr {$column - 0.15}] 0 [expr {$column + 0.15}] $height
+set column [lindex $track(col) 1]
+track col $track_end [expr {$height - $track_end}]
+
+# VSS of the strip, Metal4, down to its line
+# It alone runs from edge to edge, where it sets the block's outline and
+# meets its neighbours by abutment.
+track vss 0 $height
+square via3 [lindex $track(vss) 1] $line(vss) 0.1
 
 # ------------------------------------------------------------------------------
 # Devices

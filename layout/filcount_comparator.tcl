@@ -158,17 +158,18 @@ proc drop {pin y} {
 # ------------------------------------------------------------------------------
 
 # Capacitors, mirrored
+# Their Metal5 stops 0.11 um above the bottom edge, half the Metal5 spacing,
+# so that any block may abut there.
 foreach {name x} {xcl 6.5 xcr 19.5} {
     box values 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w 10.6 l 10.6
     select cell $name
-    centre $x 5.9
+    centre $x 6.01
     select clear
 }
 
-# Bottom plates joined into one vss sheet, with a corner tongue for the trunk
-rect metal5 0 0 $width 11.8
-rect metal5 0 11.8 1.0 12.8
+# Bottom plates joined into one vss sheet
+rect metal5 0 0.11 $width 11.91
 
 # Top plates up to the drain risers
 # Each plate leaves by a TopMetal1 tab to a Metal5 island clear of the sheet.
@@ -194,7 +195,6 @@ rect metal1 10.85 13.56 15.15 13.76
 via1 11.0 13.66
 via1 15.0 13.66
 rect metal1 0.15 14.2 [expr {$middle - 0.81}] 14.4
-via1 0.3 14.3
 rect metal1 14.3 14.2 [expr {$width - 0.15}] 14.4
 # Drain up to the tail line
 rect metal1 [expr {$middle + 0.81}] 14.3 [expr {$middle + 1.07}] 15.45
@@ -241,9 +241,10 @@ via2 $middle 26.1
 via3 $middle 26.1
 via2 $middle 15.9
 via3 $middle 15.9
+# Each stops short of its edge, where the strip joins it to the sampler.
 set top 38.3
-rect metal4 [expr {$middle - 0.1}] 26.1 [expr {$middle + 0.1}] $top
-rect metal4 [expr {$middle - 0.1}] 0 [expr {$middle + 0.1}] 15.9
+rect metal4 [expr {$middle - 0.1}] 26.1 [expr {$middle + 0.1}] [expr {$top - $track_end}]
+rect metal4 [expr {$middle - 0.1}] $track_end [expr {$middle + 0.1}] 15.9
 
 # Drain lines to the risers, each 7.6 um long
 # left_drain takes the outer fingers near the inp line, right_drain the plate
@@ -284,13 +285,42 @@ foreach x {2.0 4.0 13.0 22.0 24.0} {
 tap psd psc 1.0 14.3
 tap psd psc 25.0 14.3
 
-# vss trunk on the left edge, from the capacitor sheet to both rails
-stack vss_stack 0.5 12.3 metal1 metal5
-rect metal2 0.2 12.0 0.6 12.6
-square metal1 0.5 12.3 0.2
-rect metal2 0.2 12.0 0.4 [expr {$vssg + 0.15}]
-via1 0.3 $vssl
-via1 0.3 $vssg
+# ------------------------------------------------------------------------------
+# Tracks of the readout strip
+# ------------------------------------------------------------------------------
+
+# Column, references and vcm pass through
+foreach net {col vrefp vrefn vcm} {
+    track $net $track_end [expr {$top - $track_end}]
+}
+
+# vss to the capacitor sheet, the tail's source and both rails
+# It alone runs from edge to edge, where it sets the block's outline and
+# meets its neighbours by abutment. The tail's stack sits above its source
+# line, where its Metal2 keeps clear of evaluate, and the upper rail's sits
+# 0.1 um low, where its Metal2 keeps 0.11 um from the top edge.
+track vss 0 $top
+square via4 1.8 11.6 0.1
+square metal1 1.8 14.6 0.2
+stack vss_tail 1.8 14.6 metal1 metal4
+stack vss_latch 1.8 $vssl metal1 metal4
+stack vss_gating 1.8 [expr {$vssg - 0.1}] metal1 metal4
+
+# vdd_lv to its rail, by a stub below the evaluate track
+track vdd_lv $track_end [expr {$top - $track_end}]
+rect metal1 2.35 31.85 2.65 $vdd
+stack vdd_latch 2.5 32.0 metal1 metal4
+
+# Mirror images of the Metal4 tracks, on vss through the capacitor sheet
+# The tracks shield the left evaluate trunk from the left drain riser and
+# couple to the left latch node, so the right side carries the same metal
+# to keep the offset.
+foreach net {vss vdd_lv vrefp vrefn vcm} {
+    lassign $track($net) layer x w
+    set x [expr {$width - $x}]
+    rect metal4 [expr {$x - $w / 2.0}] $track_end [expr {$x + $w / 2.0}] [expr {$top - $track_end}]
+    square via4 $x 11.6 0.1
+}
 
 # ------------------------------------------------------------------------------
 # Latch band
@@ -371,23 +401,25 @@ foreach x {12.5 13.5} {
 # Evaluate track over the vdd rail, and trunks down both edges to the tail
 # The track and trunks are mirrored, so that evaluate couples alike into the
 # two latch nodes and the two drain nodes.
-rect metal3 1.0 [expr {$vdd - 0.1}] 25.0 [expr {$vdd + 0.1}]
-foreach x {1.0 25.0} {
+rect metal3 1.2 [expr {$vdd - 0.1}] 24.8 [expr {$vdd + 0.1}]
+foreach x {1.2 24.8} {
     via3 $x $vdd
     rect metal4 [expr {$x - 0.1}] 13.66 [expr {$x + 0.1}] $vdd
     via3 $x 13.66
     via2 $x 13.66
 }
-rect metal2 1.0 13.56 11.0 13.76
-rect metal2 15.0 13.56 25.0 13.76
+rect metal2 1.2 13.56 11.0 13.76
+rect metal2 15.0 13.56 24.8 13.76
 
 # ------------------------------------------------------------------------------
 # Gating band
 # ------------------------------------------------------------------------------
 
 # Enable inverter, NOR of CLK and disable, and the two buffer stages
-lassign [device G nmos xne 1.6 -1 0.15 rail disable] - disable_n
-lassign [device G pmos xpe 1.6 -1 0.3 rail disable] - disable_p
+# The enable inverter sits 0.2 um right of the column pitch, so that its gate
+# pin keeps Metal2 spacing from the column track.
+lassign [device G nmos xne 1.8 -1 0.15 rail disable] - disable_n
+lassign [device G pmos xpe 1.8 -1 0.3 rail disable] - disable_p
 lassign [device G nmos xng2 3.6 -1 0.15 rail early] - early_n2
 lassign [device G pmos xpg1 3.6 -1 0.6 rail -] - -
 lassign [device G nmos xng1 5.6 -1 0.15 rail early] - early_n1
@@ -396,7 +428,7 @@ lassign [device G nmos xnb1 7.6 -1 0.3 rail first] - first_n
 lassign [device G pmos xpb1 7.6 -1 0.6 rail first] - first_p
 lassign [device G nmos xnb2 9.6 -1 0.6 rail evaluate] - evaluate_n
 lassign [device G pmos xpb2 9.6 -1 1.2 rail evaluate] - evaluate_p
-set enable [gate G 1.6 -1 0.15 0.3]
+set enable [gate G 1.8 -1 0.15 0.3]
 set disable [gate G 3.6 -1 0.15 0.6]
 set clock [gate G 5.6 -1 0.15 0.6]
 set early [gate G 7.6 -1 0.3 0.6]
@@ -465,8 +497,8 @@ proc port {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
-port inp metal4 $middle [expr {$top - 0.2}]
-port inn metal4 $middle 0.2
+port inp metal4 $middle [expr {$top - 0.5}]
+port inn metal4 $middle 0.5
 square metal2 [px $clock] [py $clock] 0.2
 square metal2 [px $enable] [py $enable] 0.2
 port clk metal2 [px $clock] [py $clock]
