@@ -3,10 +3,11 @@
 # dnl.tcl  ADC DNL from one mismatch sample of both CDACs
 # ==============================================================================
 # Runs as the dnl command bench, once for each corner and sample, from the
-# project's root. Both CDACs of the sample are simulated with floating hold
-# nodes, one element switched at a time, which gives every capacitance. The
-# column converter then runs in Icarus on those capacitances, and the worst
-# DNL magnitude over codes 1 to 1022 is printed as dnl_lsb.
+# project's root. Both CDACs of the sample are simulated in the readout strip
+# with floating hold nodes, one element switched at a time, which gives every
+# capacitance. The column converter then runs in Icarus on those
+# capacitances, and the worst DNL magnitude over codes 1 to 1022 is printed
+# as dnl_lsb.
 
 set root [pwd]
 source [file join $root tools dnl.tcl]
@@ -51,11 +52,26 @@ proc slot_source {name node slot high} {
     return "$name $node 0 PWL(0 0 ${rise}n 0 [expr {$rise + 1}]n $high ${fall}n $high [expr {$fall + 1}]n 0)"
 }
 
+# Inner nets of the strip as the netlist names them: hierarchical in its
+# schematic, flat with underscores once extracted.
+proc nets {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set separator [expr {[regexp {\mxdacp_lsbside\M} $text] ? "_" : "."}]
+    return [dict create \
+        hold_p xreadout.hold_p hold_n xreadout.hold_n \
+        lsb_p xreadout.xdacp${separator}lsbside lsb_n xreadout.xdacn${separator}lsbside]
+}
+
 proc deck {header netlist} {
     global first_slot_ns slot_ns sample_step_ns reference_ff swing vrefn_step
     set slots $::dnl::slots
+    set names [nets $netlist]
+    dict with names {}
+    set controls "d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13"
     set lines [list "dnl weight deck" \
-        "* Both CDACs with floating hold nodes, one element switched at a time." \
+        "* Both CDACs in the strip with floating hold nodes, one element switched at a time." \
         ".include $header" \
         ".include $netlist" \
         ".options num_threads=1" \
@@ -65,24 +81,31 @@ proc deck {header netlist} {
         "VCM vcm 0 0.55" \
         "VRP vrefp 0 $swing" \
         "" \
+        "* Column held, sink off, comparator idle" \
+        "VCOL col 0 1.5" \
+        "VBN vbn 0 0" \
+        "VBC vbc 0 0" \
+        "VCLK clk 0 {vdd_lv}" \
+        "VEN enable 0 0" \
+        "" \
         "* Clamps open at 50 ns" \
-        "* An ideal switch clamps each hold node, so no charge is injected there." \
-        "VCLAMP clamp 0 PWL(0 {vdd} 50n {vdd} 51n 0)" \
-        "SHP hold_p vcm clamp 0 holdclamp" \
-        "SHN hold_n vcm clamp 0 holdclamp" \
+        "* An ideal switch also clamps each hold node, so no charge is injected there." \
+        "VCLAMP clamp 0 PWL(0 {min(vdd,3.25)} 50n {min(vdd,3.25)} 51n 0)" \
+        "SHP $hold_p vcm clamp 0 holdclamp" \
+        "SHN $hold_n vcm clamp 0 holdclamp" \
         ".model holdclamp sw vt=1 vh=0.1 ron=100 roff=1e18" \
         "" \
-        "* Both sides" \
-        "XCDACP hold_p clamp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13" \
-        "+ vcm vrefp vrefn vdd_lv 0 filcount_cdac" \
-        "XCDACN hold_n clamp d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13" \
-        "+ vcm vrefp vrefn vdd_lv 0 filcount_cdac" \
+        "* Both sides take the same word" \
+        "XREADOUT col vbn vbc clamp clamp vcm vrefp vrefn clk enable" \
+        "+ $controls" \
+        "+ $controls" \
+        "+ outp outn vdd_lv 0 filcount_readout" \
         "" \
         "* Ideal references stepped by the reference swing" \
-        "CRHP hold_p refhold ${reference_ff}f" \
-        "CRHN hold_n refhold ${reference_ff}f" \
-        "CRLP xcdacp.lsbside reflsb ${reference_ff}f" \
-        "CRLN xcdacn.lsbside reflsb ${reference_ff}f" \
+        "CRHP $hold_p refhold ${reference_ff}f" \
+        "CRHN $hold_n refhold ${reference_ff}f" \
+        "CRLP $lsb_p reflsb ${reference_ff}f" \
+        "CRLN $lsb_n reflsb ${reference_ff}f" \
         "" \
         "* One slot a control, then the references and VREFN"]
     set slot 0
@@ -100,14 +123,14 @@ proc deck {header netlist} {
     # Each step is the level halfway through the slot less the mean of the
     # levels just before and just after it, which cancels a slow drift.
     lappend lines "" \
-        ".save v(hold_p) v(hold_n) v(xcdacp.lsbside) v(xcdacn.lsbside)" \
+        ".save v($hold_p) v($hold_n) v($lsb_p) v($lsb_n)" \
         ".control" \
         "tran ${sample_step_ns}n ${stop}n" \
-        "linearize v(hold_p) v(hold_n) v(xcdacp.lsbside) v(xcdacn.lsbside)" \
-        "let hold_p = v(hold_p)" \
-        "let hold_n = v(hold_n)" \
-        "let lsb_p = v(xcdacp.lsbside)" \
-        "let lsb_n = v(xcdacn.lsbside)"
+        "linearize v($hold_p) v($hold_n) v($lsb_p) v($lsb_n)" \
+        "let hold_p = v($hold_p)" \
+        "let hold_n = v($hold_n)" \
+        "let lsb_p = v($lsb_p)" \
+        "let lsb_n = v($lsb_n)"
     set names {}
     set slot 0
     foreach name $slots {
@@ -165,6 +188,12 @@ set cdac_file [file join $folder cdac.txt]
 if {[catch {
     set steps [dnl::read_steps $log]
     dnl::write_cdac $cdac_file [dnl::capacitances $steps $reference_ff $swing $vrefn_step]
+
+    # The strip's hold nodes carry C_S, the comparator and the clamp, so their
+    # top load holds all of it and the converter must add no load of its own.
+    set channel [open $cdac_file a]
+    puts $channel "p load 0.0\nn load 0.0"
+    close $channel
 } message]} {
     fail $message
 }

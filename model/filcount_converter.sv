@@ -17,7 +17,9 @@
 //
 // CDAC_FILE holds one "side element capacitance_fF" line for each side (p
 // or n) and element (d0 to d13, bridge, dummy, parasitic, top, and the
-// optional load). With "" the nominal typical values are used.
+// optional load). The parasitic, top and load may be 0, where a schematic
+// has no wiring or the top load holds C_S. With "" the nominal typical
+// values are used.
 // Icarus 13 cannot bind a parameter name into a string parameter override,
 // so pass CDAC_FILE a literal or a macro.
 
@@ -130,7 +132,7 @@ module filcount_converter #(
                        line, CDAC_FILE);
             side    = (side_name == "p") ? P : (side_name == "n") ? N : -1;
             element = element_index(element_name);
-            if (side < 0 || element < 0 || !(value > 0.0))
+            if (side < 0 || element < 0 || !(value > 0.0 || (element >= PARASITIC && value == 0.0)))
                 $fatal(1, "filcount_converter: line %0d of %s names no side and element: %s %s %f",
                        line, CDAC_FILE, side_name, element_name, value);
             capacitance[side*ELEMENTS + element] = value;

@@ -14,8 +14,8 @@ proc contents {path} {
     return $text
 }
 
-proc generated {generator output} {
-    set text [exec tclsh [file join $::root tools $generator]]
+proc generated {generator output args} {
+    set text [exec tclsh [file join $::root tools $generator] {*}$args]
     return [string equal "$text\n" [contents [file join $::root $output]]]
 }
 
@@ -27,8 +27,16 @@ test cdac_deck {the CDAC block deck is the generator's output} -body {
     generated cdac_deck.tcl benches/cdac.sp
 } -result 1
 
+test cdac_readout_deck {the CDAC deck of the strip is the generator's output} -body {
+    generated cdac_deck.tcl benches/cdac_readout.sp readout
+} -result 1
+
 test comparator_deck {the comparator block deck is the generator's output} -body {
     generated comparator_deck.tcl benches/comparator.sp
+} -result 1
+
+test comparator_readout_deck {the comparator deck of the strip is the generator's output} -body {
+    generated comparator_deck.tcl benches/comparator_readout.sp readout
 } -result 1
 
 cleanupTests
