@@ -3,10 +3,10 @@
 # model.tcl  Real-number column model against the transistor column
 # ==============================================================================
 # At one corner, the bench takes the model's parameters from its own block
-# runs (CDAC capacitances, the noise deck, a 60-event step), simulates one
-# row of the transistor column at 20 and at 0 events, runs the model in
-# Icarus and prints code20_error_pct and poisson_peaks. Any failed
-# simulation or unread figure ends the bench with a non-zero status.
+# runs (the strip's CDAC and sampler capacitances, the noise deck, a 60-event
+# step), simulates one row of the transistor column at 20 and at 0 events,
+# runs the model in Icarus and prints code20_error_pct and poisson_peaks. Any
+# failed simulation or unread figure ends the bench with a non-zero status.
 
 set root [pwd]
 set tools [file join $root tools]
@@ -104,7 +104,14 @@ foreach {- name} [regexp -all -inline -line {^\.subckt\s+(\S+)} $netlist_text] {
 if {[catch {subcircuit $netlist_text filcount_tile} tile]} {
     fail $tile
 }
-set extracted [expr {[string first " xa0_c " " [join $tile { }] "] >= 0}]
+set tile_extracted [expr {[string first " xa0_c " " [join $tile { }] "] >= 0}]
+
+# An extracted strip names its inner nets xcomp_right_drain, a schematic
+# strip xcomp.right_drain.
+if {[catch {subcircuit $netlist_text filcount_readout} strip]} {
+    fail $strip
+}
+set strip_extracted [regexp -nocase {\mxdacp_lsbside\M} [join $strip " "]]
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -112,8 +119,9 @@ set extracted [expr {[string first " xa0_c " " [join $tile { }] "] >= 0}]
 
 # Inline the includes under $ROOT, as signoff does for a plain deck. A
 # listed cell comes from the corner's netlist, so its own file is dropped.
+# Probes inside an extracted cell take its flat names.
 proc expand {path} {
-    global root cells extracted
+    global root cells tile_extracted strip_extracted
     set lines {}
     foreach line [split [contents $path] "\n"] {
         if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
@@ -126,8 +134,11 @@ proc expand {path} {
             continue
         }
         set line [string map [list {$ROOT} $root] $line]
-        if {$extracted} {
+        if {$tile_extracted} {
             set line [regsub -all {\.x([ab][01])\.([a-z0-9_]+)} $line {.x\1_\2}]
+        }
+        if {$strip_extracted} {
+            set line [regsub -all {\mxreadout\.(x[a-z0-9_]+)\.([a-z0-9_]+)} $line {xreadout.\1_\2}]
         }
         lappend lines $line
     }
@@ -196,20 +207,11 @@ proc read_figures {log names} {
 # ------------------------------------------------------------------------------
 
 # Every capacitor is copied alone onto a source of its own, so each keeps its
-# own mismatch draw. The column places each CDAC and each sampler once a side.
+# own mismatch draw. The strip holds both sides, read flat in either form.
 proc capacitors {} {
     global netlist_text
-    set found {}
-    foreach cell {filcount_cdac filcount_cds} {
-        if {[catch {capacitors::of $cell [subcircuit $netlist_text $cell]} listed]} {
-            fail $listed
-        }
-        foreach capacitor $listed {
-            lassign $capacitor element model parameters
-            foreach side {p n} {
-                lappend found [list $side $element $model $parameters]
-            }
-        }
+    if {[catch {capacitors::of [capacitors::flatten $netlist_text filcount_readout]} found]} {
+        fail $found
     }
     return $found
 }
@@ -257,7 +259,7 @@ proc measure_capacitances {} {
         dict set sums $key [expr {$sum + [dict get $values capacitance_$i]}]
         incr i
     }
-    # A schematic CDAC carries no wiring, so its parasitic and top loads are 0.
+    # A schematic strip carries no wiring, so its parasitic and top loads are 0.
     foreach side {p n} {
         foreach element {parasitic top} {
             if {![dict exists $sums [list $side $element]]} {

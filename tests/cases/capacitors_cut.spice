@@ -1,3 +1,4 @@
 * A wire cut short before its value
-X1 hold plate13 cap_cmim l=5.66u w=5.66u
-Cw1 hold vss
+X1 hold_p xdacp_plate13 cap_cmim l=5.66u w=5.66u
+X2 hold_n xdacn_plate13 cap_cmim l=5.66u w=5.66u
+Cw1 hold_n vss
