@@ -48,8 +48,8 @@ proc pwl {side k} {
 
 # Form of the deck
 # The block form loads both CDACs with the sampler from its schematic, for the
-# CDAC's own sign-off. The readout form runs the drawn strip through the
-# column top, so both hold nodes also carry the comparator and the wiring.
+# CDAC's own sign-off. The readout form runs the drawn strip, so both hold
+# nodes also carry the comparator and the wiring.
 set form [expr {[llength $argv] ? [lindex $argv 0] : "block"}]
 if {$form eq "block"} {
     set file cdac.sp
@@ -59,8 +59,8 @@ if {$form eq "block"} {
     set file cdac_readout.sp
     set title "Both CDACs in the readout strip, major steps"
     array set node {
-        hold_p xcolumn.xreadout.hold_p        hold_n xcolumn.xreadout.hold_n
-        lsb_p  xcolumn.xreadout.xdacp.lsbside lsb_n  xcolumn.xreadout.xdacn.lsbside
+        hold_p xreadout.hold_p        hold_n xreadout.hold_n
+        lsb_p  xreadout.xdacp.lsbside lsb_n  xreadout.xdacn.lsbside
     }
 } else {
     puts stderr "cdac_deck: the form is block or readout, not $form"
@@ -127,13 +127,13 @@ VEN enable 0 0
 VBN vbn 0 0
 VBC vbc 0 0
 
-.include $ROOT/spice/filcount_column.spice
+.include $ROOT/spice/filcount_readout.spice
 
 * Device under test}
-    puts "XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable"
+    puts "XREADOUT col vbn vbc phs phr vcm vrefp vrefn clk enable"
     puts "+ [controls p]"
     puts "+ [controls n]"
-    puts "+ outp outn vdd_lv 0 filcount_column"
+    puts "+ outp outn vdd_lv 0 filcount_readout"
 }
 
 # DAC word sources
