@@ -32,6 +32,47 @@ proc via2 {x y} {
 }
 
 # ------------------------------------------------------------------------------
+# Devices and via stacks from the kit's generators
+# ------------------------------------------------------------------------------
+# A generator puts the lower left corner of its cell at the box, so each
+# wrapper makes the cell at the origin and then moves it into place.
+
+# Selected cell centred on (x, y)
+proc centre {x y} {
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+}
+
+# One-finger MOS device, its channel centred on (x, y) and its drain left
+proc fet {kind name w l x y side} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_$kind $name w $w l $l nf 1 \
+        topc [expr {$side ne "bottom"}] botc [expr {$side ne "top"}] \
+        viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    # The kit's cell ends max(w, 0.3) / 2 + 0.37 um from the channel's centre
+    # on a gate contact's side, so the device is placed by that edge.
+    set reach [expr {max($w, 0.3) / 2.0 + 0.37}]
+    switch $side {
+        top    { set bottom [expr {$y + $reach - ($y2 - $y1)}] }
+        bottom { set bottom [expr {$y - $reach}] }
+        both   { set bottom [expr {$y - ($y2 - $y1) / 2.0}] }
+    }
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um ${bottom}um
+    select clear
+}
+
+# Via stack from metal bottom to top, centred on (x, y)
+proc stack {name x y bottom top} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top
+    select cell $name
+    centre $x $y
+    select clear
+}
+
+# ------------------------------------------------------------------------------
 # Tracks of the readout strip
 # ------------------------------------------------------------------------------
 # The blocks of the strip meet by abutment, so every net that crosses a shared

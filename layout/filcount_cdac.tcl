@@ -60,35 +60,15 @@ proc via5 {x y} {
     square via5 $x $y 0.31
 }
 
-# Lower-left corner of each generated device, from its origin.
-array set corner {
-    lv_nmos,0.15 {-0.435 -0.39}
-    lv_nmos,0.3  {-0.405 -0.425}
-    lv_nmos,0.6  {-0.405 -0.575}
-    lv_pmos,0.3  {-0.715 -0.555}
-    hv_nmos,0.3  {-0.64 -0.425}
-}
-
-# Pads of each device from its origin, as the gate pad's height and the
-# source and drain pads' offset in x and height.
+# Pads of each device from the point it is drawn at, as the gate pad's height
+# and the source and drain pads' offset in x and height. Its channel lies
+# level with its source and drain pads.
 array set pads {
     lv_nmos,0.15 {0.235 0.285 -0.135}
     lv_nmos,0.3  {0.275 0.255 -0.095}
     lv_nmos,0.6  {0.425 0.255 -0.095}
     lv_pmos,0.3  {0.275 0.255 -0.095}
     hv_nmos,0.3  {0.275 0.49 -0.095}
-}
-
-# A device from the kit's generator with its origin at (x, y), gate contact
-# on top and only Metal1 on its pads.
-proc fet {name kind w l x y} {
-    global corner
-    lassign $corner($kind,$w) dx dy
-    set llx [expr {$x + $dx}]
-    set lly [expr {$y + $dy}]
-    box values ${llx}um ${lly}um ${llx}um ${lly}um
-    magic::gencell sg13g2::sg13_$kind $name w $w l $l nf 1 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 }
 
 # Substrate tie and well tie.
@@ -102,19 +82,6 @@ proc ntap {x y} {
     square nsd $x $y 0.25
     square nsc $x $y 0.08
     square metal1 $x $y 0.15
-}
-
-# A via stack from the kit's generator, centred on (x, y).
-proc stack {name x y top} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::via $name metalbot metal1 metaltop $top
-    select cell $name
-    set size [box values]
-    set dx [expr {$x - ([lindex $size 0] + [lindex $size 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $size 1] + [lindex $size 3]) / 2.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
 }
 
 # ------------------------------------------------------------------------------
@@ -364,10 +331,10 @@ set drop_x 5.4
 rect metal6 [expr {$drop_x - 0.82}] [expr {$clamp_y - 0.82}] \
     [expr {$middle - 1.0}] [expr {$clamp_y + 0.82}]
 via5 $drop_x $clamp_y
-stack lsbstack $drop_x $clamp_y metal5
+stack lsbstack $drop_x $clamp_y metal1 metal5
 
-fet mcl hv_nmos 0.3 0.6 $device_x $clamp_y
 lassign $pads(hv_nmos,0.3) gate_y pad_x pad_y
+fet hv_nmos mcl 0.3 0.6 $device_x [expr {$clamp_y + $pad_y}] top
 rect metal1 [expr {$device_x + $pad_x - 0.13}] [expr {$clamp_y + $pad_y - 0.1}] \
     $drop_x [expr {$clamp_y + $pad_y + 0.1}]
 rect metal1 2.5 [expr {$clamp_y + $pad_y - 0.1}] \
@@ -378,7 +345,7 @@ set source_y [expr {$clamp_y - 0.675}]
 set source_x [lindex $track(vcm) 1]
 rect metal1 2.5 [expr {$source_y - 0.1}] 2.7 [expr {$clamp_y + $pad_y}]
 rect metal1 2.5 [expr {$source_y - 0.1}] $source_x [expr {$source_y + 0.1}]
-stack vcmstack $source_x $source_y metal4
+stack vcmstack $source_x $source_y metal1 metal4
 track vcm [expr {$source_y - 0.36}] [expr {$height - $track_end}]
 
 # Gate over the device to the clamp track
@@ -389,7 +356,7 @@ set gate_x [lindex $track(clamp) 1]
 rect metal1 [expr {$device_x - 0.15}] [expr {$clamp_y + $gate_y - 0.08}] \
     [expr {$device_x + 0.15}] [expr {$gate_top + 0.1}]
 rect metal1 $device_x [expr {$gate_top - 0.1}] $gate_x [expr {$gate_top + 0.1}]
-stack clampstack $gate_x $gate_top metal4
+stack clampstack $gate_x $gate_top metal1 metal4
 track clamp [expr {$gate_top - 0.36}] [expr {$height - $track_end}]
 
 # Its body tie, thick-oxide like the device
@@ -411,12 +378,14 @@ array set switch {
     4 0.6 3 0.6 2 0.3 1 0.15 0 0.15
 }
 
-# A device's source to a rail, its drain and gate to columns.
-proc wire {kind w x y source drain gate} {
+# A driver device with its gate contact on top, its source to a rail and its
+# drain and gate to columns.
+proc device {name kind w x y source drain gate} {
     global pads rail column
     lassign $pads($kind,$w) gate_y pad_x pad_y
-    # Source to its rail
     set sy [expr {$y + $pad_y}]
+    fet $kind $name $w 0.13 $x $sy top
+    # Source to its rail
     rect metal1 $rail($source) [expr {$sy - 0.08}] [expr {$x - $pad_x + 0.13}] [expr {$sy + 0.08}]
     via1 $rail($source) $sy
     # Drain to its column
@@ -442,20 +411,14 @@ proc driver {k y array} {
     via1 $rail(vss) [expr {$base + 0.2}]
 
     # Switches to VREFN and VREFP
-    fet sn$k lv_nmos $w 0.13 $x [expr {$base + 1.2}]
-    wire lv_nmos $w $x [expr {$base + 1.2}] vrefn plate comp
-    fet sp$k lv_nmos $w 0.13 $x [expr {$base + 2.6}]
-    wire lv_nmos $w $x [expr {$base + 2.6}] vrefp plate true
+    device sn$k lv_nmos $w $x [expr {$base + 1.2}] vrefn plate comp
+    device sp$k lv_nmos $w $x [expr {$base + 2.6}] vrefp plate true
 
     # Inverters
-    fet na$k lv_nmos 0.15 0.13 $x [expr {$base + 3.8}]
-    wire lv_nmos 0.15 $x [expr {$base + 3.8}] vss comp d
-    fet nb$k lv_nmos 0.15 0.13 $x [expr {$base + 4.8}]
-    wire lv_nmos 0.15 $x [expr {$base + 4.8}] vss true comp
-    fet pa$k lv_pmos 0.3 0.13 $x [expr {$base + 6.4}]
-    wire lv_pmos 0.3 $x [expr {$base + 6.4}] vdd_lv comp d
-    fet pb$k lv_pmos 0.3 0.13 $x [expr {$base + 7.5}]
-    wire lv_pmos 0.3 $x [expr {$base + 7.5}] vdd_lv true comp
+    device na$k lv_nmos 0.15 $x [expr {$base + 3.8}] vss comp d
+    device nb$k lv_nmos 0.15 $x [expr {$base + 4.8}] vss true comp
+    device pa$k lv_pmos 0.3 $x [expr {$base + 6.4}] vdd_lv comp d
+    device pb$k lv_pmos 0.3 $x [expr {$base + 7.5}] vdd_lv true comp
 
     # Well and its tie
     rect nwell [expr {$x - 0.8}] [expr {$base + 5.75}] [expr {$x + 0.8}] [expr {$base + 9.15}]

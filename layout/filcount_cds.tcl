@@ -21,33 +21,6 @@ set output build/layout/filcount_cds.gds
 drc off
 source layout/draw.tcl
 
-# ------------------------------------------------------------------------------
-# Drawing helpers, all in microns
-# ------------------------------------------------------------------------------
-
-# An sg13_hv_nmos from the kit's generator, its diffusion centred on (x, y),
-# the gate contact below and the drain on the left.
-proc fet {name w l x y} {
-    set llx [expr {$x - $l / 2.0 - 0.34}]
-    set lly [expr {$y - 0.095 - $w / 2.0 - 0.275}]
-    box values ${llx}um ${lly}um ${llx}um ${lly}um
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 \
-        topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-}
-
-# A via stack from the kit's generator, centred on (x, y).
-proc stack {name x y bottom top} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top
-    select cell $name
-    set size [box values]
-    set dx [expr {$x - ([lindex $size 0] + [lindex $size 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $size 1] + [lindex $size 3]) / 2.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
-}
-
 load filcount_cds
 
 # ------------------------------------------------------------------------------
@@ -107,7 +80,7 @@ stack colstack $column 8.5 metal2 metal5
 # where that leaves the bottom edge, clear of the tracks.
 set clampx 15.0
 set clampy 4.6
-fet mc 0.6 0.6 $clampx $clampy    ;# row-rail gate needs L of 0.6 um, settles to 0.1 LSB in 170 ns
+fet hv_nmos mc 0.6 0.6 $clampx $clampy bottom    ;# row-rail gate needs L of 0.6 um, settles to 0.1 LSB in 170 ns
 
 # Gate down to the clamp line
 rect metal1 [expr {$clampx - 0.15}] 3.65 [expr {$clampx + 0.15}] 4.16

@@ -22,16 +22,6 @@ source layout/draw.tcl
 # Drawing helpers, all in microns
 # ------------------------------------------------------------------------------
 
-# An sg13_hv_nmos from the kit's generator, its diffusion centred on (x, y),
-# the gate contact below and the drain on the left.
-proc fet {name w l x y} {
-    set llx [expr {$x - $l / 2.0 - 0.34}]
-    set lly [expr {$y - 0.095 - $w / 2.0 - 0.275}]
-    box values ${llx}um ${lly}um ${llx}um ${lly}um
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 \
-        topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-}
-
 # A gate contact below a device taken down on Metal2 to its line.
 proc gate {x y w line} {
     set bottom [expr {$y - $w / 2.0 - 0.6}]
@@ -72,8 +62,8 @@ square via3 [lindex $track(vss) 1] $line(vss) 0.1
 set row 7.0
 set cascodex 4.0
 set sinkx 10.0
-fet mc 4.0 1.0 $cascodex $row    ;# cascode, small overdrive for compliance
-fet ms 8.0 2.0 $sinkx $row       ;# sink, about 0.15 V overdrive, replica of VBN
+fet hv_nmos mc 4.0 1.0 $cascodex $row bottom    ;# cascode, small overdrive for compliance
+fet hv_nmos ms 8.0 2.0 $sinkx $row bottom       ;# sink, about 0.15 V overdrive, replica of VBN
 
 # Gates down to their bias lines
 gate $cascodex $row 4.0 $line(vbc)

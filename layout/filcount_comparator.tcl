@@ -45,36 +45,6 @@ proc via3 {x y} {
     square via3 $x $y 0.1
 }
 
-# Move the selected cell so that its box is centred on (x, y).
-proc centre {x y} {
-    set size [box values]
-    set dx [expr {$x - ([lindex $size 0] + [lindex $size 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $size 1] + [lindex $size 3]) / 2.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-}
-
-# A via stack from the kit's generator, centred on (x, y).
-proc stack {name x y bottom top} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::via $name metalbot $bottom metaltop $top
-    select cell $name
-    centre $x $y
-    select clear
-}
-
-# An sg13_lv device from the kit's generator, centred on (x, y), with its gate
-# contact on the side given (top or bottom) and its fingers left and right.
-proc fet {type name w l x y side} {
-    set top [expr {$side eq "top"}]
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 \
-        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    centre $x [expr {$top ? $y + 0.095 : $y - 0.095}]
-    select clear
-}
-
 # Offset of a finger contact from the gate centre, and of the gate contact.
 proc finger {w l} {
     if {$w < 0.3} { return [expr {$l / 2.0 + 0.22}] }
@@ -103,14 +73,26 @@ array set row {
     G,nside bottom  G,pside top
 }
 
+# Channel heights from the rows, by device and gate contact side
+# Each PMOS channel sits 0.065 um from its row toward its gate contact, and
+# each NMOS channel under 0.3 um wide 0.035 um or 0.04 um away from it, where
+# the cells' boxes first placed them. They keep those places so that the
+# drawn comparator does not change.
+array set channel {
+    nmos,top 0          nmos,bottom 0
+    pmos,top 0.065      pmos,bottom -0.065
+    narrow,top -0.035   narrow,bottom 0.04
+}
+
 # Draws one device and returns the pins of its outer and inner fingers.
 # A net of "rail" runs the finger into its rail, "-" leaves it bare.
 proc device {band type name x dir w outer inner} {
-    global row
+    global row channel
     set t [string index $type 0]
     set y $row($band,$t)
     set side $row($band,${t}side)
-    fet $type $name $w 0.13 $x $y $side
+    set kind [expr {$t eq "n" && $w < 0.3 ? "narrow" : $type}]
+    fet lv_$type $name $w 0.13 $x [expr {$y + $channel($kind,$side)}] $side
     set f [finger $w 0.13]
     set shift [expr {$side eq "top" ? -0.1 : 0.1}]
     set pins {}
@@ -188,7 +170,7 @@ foreach side {left right} {
 # ------------------------------------------------------------------------------
 
 # Tail device, its gate contact below
-fet nmos xmt 0.7 1.5 $middle 14.3 bottom
+fet lv_nmos xmt 0.7 1.5 $middle 14.3 bottom
 # Gate from both sides, source to the vss trunk on the left
 # A vss line on the right, tied by its substrate tap, mirrors the source line.
 rect metal1 10.85 13.56 15.15 13.76
@@ -206,12 +188,7 @@ rect metal1 [expr {$middle + 0.81}] 14.3 [expr {$middle + 1.07}] 15.45
 # Fingers in a row, XM1A XM2A XM2B XM1B, each 9 um by 0.4 um
 set quad {xm1a 10.0 xm2a 12.0 xm2b 14.0 xm1b 16.0}
 foreach {name x} $quad {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos $name w 9 l 0.4 nf 1 \
-        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0
-    select cell $name
-    centre $x 21.0
-    select clear
+    fet lv_nmos $name 9 0.4 $x 21.0 both
 }
 
 # Plates joining neighbouring fingers

@@ -30,42 +30,6 @@ proc via3 {x y} {
     square via3 $x $y 0.1
 }
 
-# An sg13_hv_nmos from the kit's generator, its diffusion centred on (x, y).
-# The gate contact is on the side given (top or bottom), and flip puts the
-# source on the left.
-proc fet {name w l x y side flip} {
-    if {$side eq "top"} {
-        set top 1; set bottom 0; set shift 0.095
-    } else {
-        set top 0; set bottom 1; set shift -0.095
-    }
-    set halfx [expr {$l / 2.0 + 0.34}]
-    set halfy [expr {$w / 2.0 + 0.275}]
-    set llx [expr {$x - $halfx}]
-    set lly [expr {$y + $shift - $halfy}]
-    box values ${llx}um ${lly}um ${llx}um ${lly}um
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf 1 \
-        topc $top botc $bottom viasrc 0 viadrn 0 viagate 0
-    if {$flip} {
-        select cell $name
-        sideways
-        select clear
-    }
-}
-
-# A via stack from the kit's generator, centred on (x, y).
-proc stack {name x y top} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::via $name metalbot metal1 metaltop $top
-    select cell $name
-    set size [box values]
-    set dx [expr {$x - ([lindex $size 0] + [lindex $size 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $size 1] + [lindex $size 3]) / 2.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
-}
-
 # ------------------------------------------------------------------------------
 # Pixel
 # ------------------------------------------------------------------------------
@@ -104,11 +68,14 @@ rect metal5 3.72 11.85 $pitch $pitch
 rect via5 2.89 12.06 3.51 12.68
 rect metal6 2.38 10.0 4.02 13.0
 rect metal6 4.02 10.0 7.47 11.64
-stack cstack 3.2 12.37 metal5
+stack cstack 3.2 12.37 metal1 metal5
 
-# Readout
-fet m8 1.0 0.6 2.7 6.8 bottom 0
-fet m7 3.0 1.0 3.65 9.5 top 1
+# Readout, M7 mirrored with its source on the left
+fet hv_nmos m8 1.0 0.6 2.7 6.8 bottom
+fet hv_nmos m7 3.0 1.0 3.65 9.5 top
+select cell m7
+sideways
+select clear
 
 # Readout wiring
 rect metal1 2.83 7.0 3.32 8.2
@@ -124,7 +91,7 @@ via2 4.34 $line(vdd)
 
 # Flushed reset
 # Its jumpers keep 0.65 um from the column line.
-fet m4 0.3 0.6 2.1 12.3 bottom 0
+fet hv_nmos m4 0.3 0.6 2.1 12.3 bottom
 rect metal1 1.3 12.22 1.74 12.65
 via1 1.45 12.5
 rect metal2 1.35 $line(vrst) 1.55 12.5
@@ -140,10 +107,10 @@ rect metal1 4.7 12.12 5.38 12.31
 rect metal1 3.55 11.14 3.75 12.4
 
 # Charge transfer amplifier and time gate
-fet m3 0.3 0.6 5.5 11.2 bottom 0
-fet m2 0.3 0.6 7.1 11.2 bottom 0
-fet m6 0.36 2.2 9.4 11.2 bottom 0
-fet m5 0.3 0.6 5.74 12.2 top 0
+fet hv_nmos m3 0.3 0.6 5.5 11.2 bottom
+fet hv_nmos m2 0.3 0.6 7.1 11.2 bottom
+fet hv_nmos m6 0.36 2.2 9.4 11.2 bottom
+fet hv_nmos m5 0.3 0.6 5.74 12.2 top
 
 # X and P, short and on Metal1 only
 rect metal1 5.86 11.1 6.74 11.3
@@ -178,7 +145,7 @@ rect metal1 6.6 11.55 10.76 11.75
 rect metal1 6.6 11.55 6.8 12.4
 
 # Quench and substrate tie
-fet m1 0.6 0.6 11.4 12.2 bottom 0
+fet hv_nmos m1 0.6 0.6 11.4 12.2 bottom
 rect metal1 11.25 11.15 11.55 11.78
 via1 11.4 11.3
 rect metal2 11.3 $line(vq) 11.5 11.3
@@ -186,7 +153,7 @@ via2 11.4 $line(vq)
 rect hvpsd 12.25 11.95 12.75 12.45
 rect hvpsc 12.42 12.12 12.58 12.28
 rect metal1 11.76 12.1 12.7 12.3
-stack sstack 12.5 12.2 metal5
+stack sstack 12.5 12.2 metal1 metal5
 
 # Anode
 # It runs along the top edge, 0.5 um clear of X.
