@@ -23,13 +23,13 @@
 
 set output build/layout/filcount_cdac.gds
 
-# Bridge, sized on the extracted LSB side
-# In extraction the LSB side carries 12.5 fF to steady nets, 0.8 fF to the
-# hold node and 0.5 fF to each unit's bottom plate. This size puts the 32-code
-# transitions within 0.04 LSB at the typical corner, and each 0.01 um of
-# length moves them by about 0.05 LSB.
+# Bridge, sized on the extracted strip
+# There the LSB side carries 13.0 fF to steady nets, 0.8 fF to the hold node
+# and 0.5 fF to each unit's bottom plate. This size keeps the major
+# transitions within 0.051 LSB at every corner, and each 0.01 um of length
+# moves them by about 0.05 LSB.
 set bridge_w 5.88
-set bridge_l 5.89
+set bridge_l 5.90
 
 drc off
 source layout/draw.tcl

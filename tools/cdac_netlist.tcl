@@ -43,9 +43,9 @@ puts {* ========================================================================
 
 * Bridge and LSB-side node
 * 32 LSB units on the LSB side must weigh one MSB unit at the hold node. In the
-* drawn block's extraction the LSB side carries 12.5 fF to steady nets, and each
+* extracted strip the LSB side carries 13.0 fF to steady nets, and each
 * femtofarad of it moves the 32-code transitions by about 0.04 LSB.
-XCB lsbside hold cap_cmim w=5.88u l=5.89u        $ 52.9 fF, sized on the extracted LSB side, bottom plate on the hold node
+XCB lsbside hold cap_cmim w=5.88u l=5.9u         $ 53.0 fF, sized on the extracted strip, bottom plate on the hold node
 * The LSB-side node has no other DC path, so it is clamped with its hold node.
 XMCL lsbside clamp vcm vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1    $ row-rail gate needs L of 0.6 um, settles 0.8 pF in a few ns
 XCD lsbside vrefn cap_cmim w=4u l=4u                 $ dummy LSB unit, completes 32 units
