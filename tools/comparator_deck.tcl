@@ -278,10 +278,10 @@ proc readout_form {} {
     set ramp_start 911
     set ramp_end [format %g [expr {$ramp_start + 1 + 62.5 * $ramp_clocks}]]
     set stop [format %g [expr {$ramp_end + 30}]]
-    set row_stop 700
+    set release_stop 910
     # hold_p moves by about two thirds of VREFP's change under code 1023.
-    set ramp_low [format %.6f [expr {0.25 - $ramp_mv * 1.5e-3}]]
-    set ramp_high [format %.6f [expr {0.25 + $ramp_mv * 1.5e-3}]]
+    set ramp_low "{0.25+1.5*(shift-${ramp_mv}m)}"
+    set ramp_high "{0.25+1.5*(shift+${ramp_mv}m)}"
 
     puts "comparator bench
 * ==============================================================================
@@ -294,16 +294,18 @@ proc readout_form {} {
 * starts afresh, so no decision of the first lifts its lone floating node.
 * After its row the second run clamps both sides again, sets the P side's
 * every element high and the N side's low, releases both together and ramps
-* the shared VREFP, which moves hold_p by two thirds of its change, from
-* -$ramp_mv mV to +$ramp_mv mV at the hold nodes in $ramp_clocks steps, one a clock. The flip of
-* outp gives the offset, read at the hold nodes half-way between the last 0
-* and the first 1. The noise estimate weights the input-referred noise of a
-* copy of the input pair by the sinc squared of the measured integration
-* window.
+* the shared VREFP, which moves hold_p by two thirds of its change, across
+* $ramp_mv mV either side of zero difference at the hold nodes in $ramp_clocks steps, one a
+* clock. The flip of outp gives the offset, read at the hold nodes half-way
+* between the last 0 and the first 1. The noise estimate weights the
+* input-referred noise of a copy of the input pair by the sinc squared of the
+* measured integration window.
 *
 * The rows keep the sampling word because the clamps' pedestals follow the
 * word in the strip. With 1023 on the P side and 0 on the N side they differ
-* by about 25 uV at tt, which the ramp reads as part of the difference.
+* by about 30 uV at tt and 0.31 mV at ss_hot. So the first run ends with
+* the same release, and the difference it leaves shifts the second run's
+* ramp, which then spans zero at every corner.
 
 .options method=gear reltol=1e-4 num_threads=1
 
@@ -317,6 +319,8 @@ proc readout_form {} {
 * first run and down in the second
 .param vstep=0.625m
 .param direction=1
+* Shift of the ramp in V at the hold nodes, set from the first run
+.param shift=0
 
 * Supplies and references
 VDDL vdd_lv 0 {vdd_lv}
@@ -379,7 +383,7 @@ XLOADN outn 0 cparasitic c=5f
 .control
 * Points come every 0.05 ns and steps are at most 0.2 ns, as in the block deck.
 * Positive row
-tran 0.05n ${row_stop}n 0 0.2n
+tran 0.05n ${release_stop}n 0 0.2n
 let vdiff = v(xreadout.hold_p) - v(xreadout.hold_n)
 meas tran vpos find vdiff at=500n
 let vpos_mv = vpos*1e3
@@ -388,9 +392,16 @@ echo \"input_pos_mv = \$&vpos_mv\"
 let correct = 0
 [decisions {557.5n 620n 682.5n} >]
 set positive = \"\$&correct\"
+* Difference left by the release with the ramp's words
+meas tran vrelease find vdiff at=[expr {$release_stop - 1}]n
+let release_mv = vrelease*1e3
+echo \"release_mv = \$&release_mv\"
+let negated = -vrelease
+set shift = \"\$&negated\"
 [supply_and_window VDDL xreadout. {50 180} {557.5 682.5} 495]
 $noise_run
 * Negative row and ramp, a run of its own
+alterparam shift=\$shift
 alterparam direction=-1
 reset
 tran 0.05n ${stop}n 0 0.2n
