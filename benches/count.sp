@@ -1,3 +1,4 @@
+count bench
 * ==============================================================================
 * count.sp  Whole column counting 0 to 40 events
 * ==============================================================================
@@ -38,7 +39,7 @@
 
 .options num_threads=1
 
-.include $ROOT/spice/filcount_column.spice
+.include $ROOT/spice/filcount_readout.spice
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/benches/filcount_rowload.spice
@@ -79,20 +80,21 @@ XT4 col col_b rs4 rs_off rst4 rst_off vrst4 vrst_off tg tgb vq vg vs
 * other 230 rows
 XLOAD col 0 filcount_rowload rows=230
 
-* Column b's sink returns through VSINKB, so its current can be taken out
-* of the pixel supply when the column's power is measured.
+* Column b's sink is a bench load that returns through VSINKB, so its
+* current can be taken out of the pixel supply when the column's power is
+* measured.
 XLOADB col_b 0 filcount_rowload rows=230
-XSINKB col_b vbn vbc sinkb_ground filcount_colsource
+XSINKB col_b vbn vbc sinkb_ground filcount_neighbour_sink
 VSINKB sinkb_ground 0 0
 
 * ------------------------------------------------------------------------------
 * Column readout and SAR control
 * ------------------------------------------------------------------------------
 
-XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
+XREADOUT col vbn vbc phs phr vcm vrefp vrefn clk enable
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13
-+ outp outn vdd_lv 0 filcount_column
++ outp outn vdd_lv 0 filcount_readout
 
 XLOGIC clk start reset_n outp
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
@@ -223,15 +225,22 @@ RCLK clk_source clk 1k
 * Step guide
 * ------------------------------------------------------------------------------
 
-* The exposure runs with steps of up to 5 ns. The corners of this source,
-* every 2 ns through each read slot, hold the steps there to 2 ns, which the
-* sampling and the conversion need. It drives only its own resistor.
-VGUIDE0 guide_a 0 PULSE(0 1m {tread+0*trow} 2n 2n 0 4n 425)
-VGUIDE1 guide_b guide_a PULSE(0 1m {tread+1*trow} 2n 2n 0 4n 425)
-VGUIDE2 guide_c guide_b PULSE(0 1m {tread+2*trow} 2n 2n 0 4n 425)
-VGUIDE3 guide_d guide_c PULSE(0 1m {tread+3*trow} 2n 2n 0 4n 425)
-VGUIDE4 guide 0 PULSE(0 1m {tread+4*trow} 2n 2n 0 4n 425)
-RGUIDE guide_d guide 1meg
+* The exposure runs with steps of up to 5 ns. The corners of these sources,
+* every 2 ns, hold the steps to 2 ns where the sampling and the conversion
+* need them: from 380 ns to 540 ns of each read slot, over the signal sample
+* and the flush, and from 820 ns to its end, over the reset sample and the
+* conversion. They drive only their own resistor.
+VGUIDE0 guide_a 0 PULSE(0 1m {tread+0*trow+380n} 2n 2n 0 4n 40)
+VGUIDE1 guide_b guide_a PULSE(0 1m {tread+1*trow+380n} 2n 2n 0 4n 40)
+VGUIDE2 guide_c guide_b PULSE(0 1m {tread+2*trow+380n} 2n 2n 0 4n 40)
+VGUIDE3 guide_d guide_c PULSE(0 1m {tread+3*trow+380n} 2n 2n 0 4n 40)
+VGUIDE4 guide_e guide_d PULSE(0 1m {tread+4*trow+380n} 2n 2n 0 4n 40)
+VGUIDE5 guide_f guide_e PULSE(0 1m {tread+0*trow+820n} 2n 2n 0 4n 220)
+VGUIDE6 guide_g guide_f PULSE(0 1m {tread+1*trow+820n} 2n 2n 0 4n 220)
+VGUIDE7 guide_h guide_g PULSE(0 1m {tread+2*trow+820n} 2n 2n 0 4n 220)
+VGUIDE8 guide_i guide_h PULSE(0 1m {tread+3*trow+820n} 2n 2n 0 4n 220)
+VGUIDE9 guide 0 PULSE(0 1m {tread+4*trow+820n} 2n 2n 0 4n 220)
+RGUIDE guide_i guide 1meg
 
 * ------------------------------------------------------------------------------
 * Inner pixel nodes
@@ -246,11 +255,11 @@ EP4 p_4 0 xt4.xa0.p 0 1
 EM4 m7s_4 0 xt4.xa0.m7s 0 1
 
 * Readout nodes for the hv stress figure
-EHP hold_p 0 xcolumn.hold_p 0 1
-EHN hold_n 0 xcolumn.hold_n 0 1
-ELP lsbside_p 0 xcolumn.xdacp.lsbside 0 1
-ELN lsbside_n 0 xcolumn.xdacn.lsbside 0 1
-ESINK sink_4 0 xcolumn.xsource.mid 0 1
+EHP hold_p 0 xreadout.hold_p 0 1
+EHN hold_n 0 xreadout.hold_n 0 1
+ELP lsbside_p 0 xreadout.xdacp.lsbside 0 1
+ELN lsbside_n 0 xreadout.xdacn.lsbside 0 1
+ESINK sink_4 0 xreadout.xsource.mid 0 1
 
 * ------------------------------------------------------------------------------
 * Measurement helpers
@@ -266,15 +275,20 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 .csparam row_period={trow}
 .csparam stop_time={tread+5*trow+0.2u}
 .csparam reference={vrefpnom}
+.csparam supply={vdd}
+.csparam supply_lv={vdd_lv}
 .csparam signal_time={tsignal}
 .csparam reference_time={treference}
 
 .control
-save v(code) v(done) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(col)
-+ v(tg) v(tgb) v(rst4) v(vrst4) v(vq) v(vg) v(vs) v(vdd) v(phs) v(phr) v(vcm)
-+ v(anode4) v(c_0) v(c_4) v(x_4) v(p_4) v(m7s_4)
+* only the nodes that the measures read
+save v(code) v(done) v(rs4) v(col) v(tg) v(tgb) v(rst4) v(vrst4) v(vq) v(vg) v(vs)
++ v(phs) v(phr) v(vcm) v(anode4) v(c_0) v(c_4) v(x_4) v(p_4) v(m7s_4)
 + v(hold_p) v(hold_n) v(lsbside_p) v(lsbside_n) v(sink_4) v(vbn) v(vbc) v(vdd_pixel)
-+ v(vdd_lv) i(vpix) i(vsinkb) i(vlv) i(vrefp)
++ i(vpix) i(vsinkb) i(vlv) i(vrefp)
+
+* Steps of up to 5 ns throughout. Longer steps drop trigger pulses in the
+* exposure and stop the run with "timestep too small" in a conversion.
 tran 0.5n $&stop_time 0 5n
 
 * codes, 1700 ns into each row
@@ -323,8 +337,6 @@ meas tran pixel_current avg i(vpix) from=$&last_row to=$&last_end
 meas tran sinkb_current avg i(vsinkb) from=$&last_row to=$&last_end
 meas tran lv_current avg i(vlv) from=$&last_row to=$&last_end
 meas tran refp_current avg i(vrefp) from=$&last_row to=$&last_end
-let supply = v(vdd)[0]
-let supply_lv = v(vdd_lv)[0]
 let power_uw = (-(pixel_current + sinkb_current)*supply - lv_current*supply_lv - refp_current*reference)*1e6
 echo "power_uw = $&power_uw"
 

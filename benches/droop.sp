@@ -1,3 +1,4 @@
+droop bench
 * ==============================================================================
 * droop.sp  Counter droop over a 20 us hold after 20 events
 * ==============================================================================
@@ -32,7 +33,9 @@
 save v(c_a0)
 let hold_end = close_time + hold_time
 let stop = hold_end + 10n
-tran 1n $&stop
+* Steps of up to 5 ns. Keep them no longer, because at 10 ns the trigger's
+* pulse train drops events.
+tran 1n $&stop 0 5n
 let before_first = first_time - 50n
 let before_close = close_time - 50n
 meas tran c_start find v(c_a0) at=$&before_first

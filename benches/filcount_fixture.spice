@@ -8,9 +8,7 @@
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/benches/filcount_rowload.spice
-
-* The tile configuration lists no column source, so the fixture brings its own.
-.include $ROOT/spice/filcount_colsource.spice
+.include $ROOT/spice/filcount_readout.spice
 
 * ------------------------------------------------------------------------------
 * Read slot
@@ -44,13 +42,29 @@ XTILE col_a col_b rs_0 rs_1 rst_0 rst_1 vrst_0 vrst_1 tg tgb vq vg vs
 + anode_a0 anode_a1 anode_b0 anode_b1 vdd 0 filcount_tile
 
 * column a load
+* Column a carries its whole readout strip, so it sees the two drawn sampler
+* sides. Both clamps are closed, the clock is stopped, the comparator is
+* disabled and both DAC words sit at the sampling word.
 XLOADA col_a 0 filcount_rowload rows=238
-XSOURCEA col_a vbn vbc 0 filcount_colsource
-XCSA col_a 0 cap_cmim w=22.4u l=22.4u $ CDS sampler, 0.75 pF
+XREADOUT col_a vbn vbc phs phr vcm vrefp vrefn clk enable
++ 0 0 0 0 0 0 0 0 0 0 high high high high
++ 0 0 0 0 0 0 0 0 0 0 high high high high
++ outp outn vdd_lv 0 filcount_readout
+
+* readout supplies, references and controls
+VLV vdd_lv 0 {vdd_lv}
+VCM vcm 0 0.55
+VRP vrefp 0 0.25
+VRN vrefn 0 0
+VPHS phs 0 {vrow}
+VPHR phr 0 {vrow}
+VCLK clk 0 {vdd_lv}
+VEN enable 0 0
+VHIGH high 0 {vdd_lv}
 
 * column b load
 XLOADB col_b 0 filcount_rowload rows=238
-XSOURCEB col_b vbn vbc 0 filcount_colsource
+XSINKB col_b vbn vbc 0 filcount_neighbour_sink
 
 * SPADs, events on a0 only
 XSA0 anode_a0 trigger 0 filcount_spad

@@ -12,7 +12,7 @@ hold bench
 .param vrow={min(vdd,3.25)}
 .param fhold=100k
 
-.include $ROOT/spice/filcount_column.spice
+.include $ROOT/spice/filcount_readout.spice
 
 * Supplies, references and bias lines
 VLV vdd_lv 0 {vdd_lv}
@@ -32,26 +32,26 @@ VEN enable 0 0
 
 * Four thermometer elements high on both sides, a word of 512
 VHIGH high 0 {vdd_lv}
-XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
+XREADOUT col vbn vbc phs phr vcm vrefp vrefn clk enable
 + 0 0 0 0 0 0 0 0 0 0 high high high high
 + 0 0 0 0 0 0 0 0 0 0 high high high high
-+ outp outn vdd_lv 0 filcount_column
++ outp outn vdd_lv 0 filcount_readout
 
 * AC drive of each hold node, idle until its turn
-IHP 0 xcolumn.xreadout.hold_p DC 0 AC 0
-IHN 0 xcolumn.xreadout.hold_n DC 0 AC 0
+IHP 0 xreadout.hold_p DC 0 AC 0
+IHN 0 xreadout.hold_n DC 0 AC 0
 
 .csparam frequency_hz={fhold}
 
 .control
 alter ihp acmag = 1
 ac lin 1 $&frequency_hz $&frequency_hz
-let hold_p = imag(1/v(xcolumn.xreadout.hold_p))/(2*pi*real(frequency))*1e15
+let hold_p = imag(1/v(xreadout.hold_p))/(2*pi*real(frequency))*1e15
 set hold_p_ff = "$&hold_p"
 alter ihp acmag = 0
 alter ihn acmag = 1
 ac lin 1 $&frequency_hz $&frequency_hz
-let hold_n = imag(1/v(xcolumn.xreadout.hold_n))/(2*pi*real(frequency))*1e15
+let hold_n = imag(1/v(xreadout.hold_n))/(2*pi*real(frequency))*1e15
 set hold_n_ff = "$&hold_n"
 let hold_match_pct = abs($hold_p_ff - $hold_n_ff)/(($hold_p_ff + $hold_n_ff)/2)*100
 echo "hold_p_ff = $hold_p_ff"

@@ -38,7 +38,7 @@
 
 .options num_threads=1
 
-.include $ROOT/spice/filcount_column.spice
+.include $ROOT/spice/filcount_readout.spice
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/benches/filcount_rowload.spice
@@ -70,16 +70,16 @@ XT0 col col_b rs0 rs1 rst0 rst1 vrst0 vrst1 tg tgb vq vg vs
 * other 238 rows
 XLOAD col 0 filcount_rowload rows=238
 XLOADB col_b 0 filcount_rowload rows=238
-XSINKB col_b vbn vbc 0 filcount_colsource
+XSINKB col_b vbn vbc 0 filcount_neighbour_sink
 
 * ------------------------------------------------------------------------------
 * Column readout and SAR control
 * ------------------------------------------------------------------------------
 
-XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
+XREADOUT col vbn vbc phs phr vcm vrefp vrefn clk enable
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13
-+ outp outn vdd_lv 0 filcount_column
++ outp outn vdd_lv 0 filcount_readout
 
 XLOGIC clk start reset_n outp
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
@@ -186,7 +186,7 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 .csparam event_count={nevents}
 
 .control
-save v(code) v(c_a0) v(c_a1) v(xcolumn.hold_p) v(xcolumn.hold_n)
+save v(code) v(c_a0) v(c_a1) v(xreadout.hold_p) v(xreadout.hold_n)
 * Steps of at most 1.5 ns, because at 2 ns the drawn comparator's
 * regeneration stopped the run with "timestep too small" at tt.
 tran 0.5n $&stop_time 0 1.5n
@@ -208,10 +208,10 @@ meas tran c20_signal find v(c_a0) at=$&signal_20
 meas tran c20_reset find v(c_a0) at=$&reset_20
 meas tran c0_signal find v(c_a1) at=$&signal_0
 meas tran c0_reset find v(c_a1) at=$&reset_0
-meas tran hold_p_20 find v(xcolumn.hold_p) at=$&before_20
-meas tran hold_n_20 find v(xcolumn.hold_n) at=$&before_20
-meas tran hold_p_0 find v(xcolumn.hold_p) at=$&before_0
-meas tran hold_n_0 find v(xcolumn.hold_n) at=$&before_0
+meas tran hold_p_20 find v(xreadout.hold_p) at=$&before_20
+meas tran hold_n_20 find v(xreadout.hold_n) at=$&before_20
+meas tran hold_p_0 find v(xreadout.hold_p) at=$&before_0
+meas tran hold_n_0 find v(xreadout.hold_n) at=$&before_0
 let column_step_mv = ((c20_reset - c20_signal) - (c0_reset - c0_signal))/event_count*1000
 let hold_signal_mv = ((hold_p_20 - hold_n_20) - (hold_p_0 - hold_n_0))*1000
 echo "column_step_mv = $&column_step_mv"

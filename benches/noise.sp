@@ -49,7 +49,7 @@
 * 1 Hz and it leaks 2 pA at 2 V.
 .options rshunt=1e12
 
-.include $ROOT/spice/filcount_column.spice
+.include $ROOT/spice/filcount_readout.spice
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/benches/filcount_rowload.spice
@@ -78,14 +78,14 @@ XTILE col col_b rs rs_off rst rst_off vrst vrst_off tg tgb vq vg vs
 + anode 0 0 0 vdd 0 filcount_tile
 XLOAD col 0 filcount_rowload rows=238
 XLOADB col_b 0 filcount_rowload rows=238
-XSINKB col_b vbn vbc 0 filcount_colsource
+XSINKB col_b vbn vbc 0 filcount_neighbour_sink
 XSPAD anode trigger 0 filcount_spad
 VTRIG trigger 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u {nevents})
 
-XCOLUMN col vbn vbc phs phr vcm vrefp vrefn clk enable
+XREADOUT col vbn vbc phs phr vcm vrefp vrefn clk enable
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13
-+ outp outn vdd_lv 0 filcount_column
++ outp outn vdd_lv 0 filcount_readout
 
 * Idle DAC word, P side 511 and N side 512.
 VDP0 dp0 0 {dl}
@@ -180,7 +180,7 @@ RPHR phr_source phr 1k
 .csparam output_level={0.9*vdd_lv}
 
 .control
-save v(c_a0) v(col) v(xcolumn.xcomp.right_drain) v(xcolumn.xcomp.right)
+save v(c_a0) v(col) v(xreadout.xcomp.right_drain) v(xreadout.xcomp.right)
 
 * Values cross from one analysis plot to the next as variables.
 
@@ -199,8 +199,8 @@ set step_v = "$&step_v"
 set follower_gain = "$&follower_gain"
 set reset_level = "$&c_before"
 let window_from = decide_time - 10n
-meas tran window_start when v(xcolumn.xcomp.right_drain)=drain_level fall=1 from=$&window_from
-meas tran window_end when v(xcolumn.xcomp.right)=output_level fall=1 from=$&window_from
+meas tran window_start when v(xreadout.xcomp.right_drain)=drain_level fall=1 from=$&window_from
+meas tran window_end when v(xreadout.xcomp.right)=output_level fall=1 from=$&window_from
 let window = window_end - window_start
 set window = "$&window"
 save all
@@ -227,7 +227,7 @@ noise v(col) vvs dec 10 $&corner_frequency $&upper_frequency
 set readout_rms = "$&onoise_total"
 
 * clamp phase, P side
-noise v(xcolumn.hold_p) vvs dec 10 1e-4 $&upper_frequency
+noise v(xreadout.hold_p) vvs dec 10 1e-4 $&upper_frequency
 set clamp_rms = "$&onoise_total"
 
 * sampler gain, pixel follower driven through M4
@@ -236,14 +236,14 @@ alter vphr dc = 0
 alter vrst dc = $&vrow_value
 alter vvrst ac = 1
 ac lin 1 10k 10k
-let sampler_gain = mag(v(xcolumn.hold_p))/mag(v(col))
+let sampler_gain = mag(v(xreadout.hold_p))/mag(v(col))
 set sampler_gain = "$&sampler_gain"
 
 * LSB from one side's array at the idle word
 alter vvrst ac = 0
 alter vrefp ac = 1
 ac lin 1 10k 10k
-let lsb_v = mag(v(xcolumn.hold_n))*$&reference/256
+let lsb_v = mag(v(xreadout.hold_n))*$&reference/256
 set lsb_v = "$&lsb_v"
 
 * terms in events

@@ -1,3 +1,4 @@
+pixel bench
 * ==============================================================================
 * pixel.sp  Tile pixel margins: C_P, M6 tails, frame length
 * ==============================================================================
@@ -112,8 +113,11 @@ reset
 * Reference step, twenty events at nominal M6
 * ------------------------------------------------------------------------------
 
+* Every transient takes steps of up to 5 ns. Keep them no longer, because at
+* 10 ns the trigger's pulse train drops events.
+
 let stop = read_time + 1u
-tran 1n $&stop
+tran 1n $&stop 0 5n
 let before_first = $first - 50n
 let after_first = $first + 950n
 let after_last = $first + ($events - 1)*1u + 950n
@@ -175,7 +179,7 @@ reset
 * against its replica, about the tail of a QVGA array.
 alter @i.xbias.ig[dc] = $bias_current*$weak_factor
 let stop = $first + 2u
-tran 1n $&stop
+tran 1n $&stop 0 5n
 let before_first = $first - 50n
 let after_first = $first + 950n
 let after_second = $first + 1950n
@@ -200,7 +204,7 @@ echo "second_step_ratio = $&second_step_ratio"
 * share of the strong step that M6 carries.
 alter @i.xbias.ig[dc] = $bias_current*$strong_factor
 let stop = $first + 1u
-tran 1n $&stop
+tran 1n $&stop 0 5n
 let before_first = $first - 50n
 let after_first = $first + 950n
 meas tran strong_start find v(c_a0) at=$&before_first
