@@ -225,11 +225,14 @@ RCLK clk_source clk 1k
 * Step guide
 * ------------------------------------------------------------------------------
 
-* The exposure runs with steps of up to 5 ns. The corners of these sources,
-* every 2 ns, hold the steps to 2 ns where the sampling and the conversion
-* need them: from 380 ns to 540 ns of each read slot, over the signal sample
-* and the flush, and from 820 ns to its end, over the reset sample and the
-* conversion. They drive only their own resistor.
+* The deck runs with steps of up to 5 ns. These sources were meant to hold
+* the steps to 2 ns over the samples and the conversion, but a pulse width of
+* 0 is ngspice's default of the whole run, so each only rises once, at the
+* start of its window, and its breakpoints shape the steps there. With them
+* the deck ran through at every corner on the extracted strip. Without them
+* it stopped with "timestep too small" at ss_cold on the strip's schematic,
+* 10 ns after a falling clock edge, so they stay until the comparator's
+* stiff point is found. They drive only their own resistor.
 VGUIDE0 guide_a 0 PULSE(0 1m {tread+0*trow+380n} 2n 2n 0 4n 40)
 VGUIDE1 guide_b guide_a PULSE(0 1m {tread+1*trow+380n} 2n 2n 0 4n 40)
 VGUIDE2 guide_c guide_b PULSE(0 1m {tread+2*trow+380n} 2n 2n 0 4n 40)
