@@ -10,61 +10,57 @@ namespace eval wiring {}
 # Netlist
 # ------------------------------------------------------------------------------
 
-# Wires of one subcircuit as {first second farads}, continuations joined. A
-# missing subcircuit, or a C line whose value is no number, is an error.
-proc wiring::of {text name} {
+# Lines of one subcircuit as word lists, continuations joined. A missing
+# subcircuit is an error.
+proc wiring::lines {text name} {
     set joined [regsub -all {\n\+} $text " "]
-    set wires {}
+    set lines {}
     set inside 0
     foreach line [split $joined "\n"] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $name} {
             set inside 1
-            continue
+        } elseif {$inside && $first eq ".ends"} {
+            return $lines
+        } elseif {$inside} {
+            lappend lines $words
         }
-        if {!$inside} continue
-        if {$first eq ".ends"} {
-            return $wires
-        }
-        if {![string match c* $first]} continue
-        if {[llength $words] != 4} {
-            error "wiring: $name has a C line that is not two nets and a value: $line"
-        }
-        lassign $words - a b value
-        lappend wires [list $a $b [farads $value]]
     }
     error "wiring: no subcircuit $name in the netlist"
 }
 
+# Wires of one subcircuit as {first second farads}. A C line whose value is
+# no number is an error.
+proc wiring::of {text name} {
+    set wires {}
+    foreach words [lines $text $name] {
+        if {![string match -nocase c* [lindex $words 0]]} continue
+        if {[llength $words] != 4} {
+            error "wiring: $name has a C line that is not two nets and a value: $words"
+        }
+        lassign $words - a b value
+        lappend wires [list $a $b [farads $value]]
+    }
+    return $wires
+}
+
 # Kit capacitors of one subcircuit as {first second w l}, w and l in um
 proc wiring::plates {text name} {
-    set joined [regsub -all {\n\+} $text " "]
     set plates {}
-    set inside 0
-    foreach line [split $joined "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-            continue
-        }
-        if {!$inside} continue
-        if {$first eq ".ends"} {
-            return $plates
-        }
-        if {![string match x* $first] || [lindex $words 3] ne "cap_cmim"} continue
+    foreach words [lines $text $name] {
+        if {![string match -nocase x* [lindex $words 0]] || [lindex $words 3] ne "cap_cmim"} continue
         set size {}
         foreach key {w l} {
             if {![regexp "(?:^| )$key=(\\S+)u(?: |\$)" [join [lrange $words 4 end] " "] -> value]
                     || ![string is double -strict $value]} {
-                error "wiring: kit capacitor of $name has no $key in um: $line"
+                error "wiring: kit capacitor of $name has no $key in um: $words"
             }
             lappend size $value
         }
         lappend plates [list [lindex $words 1] [lindex $words 2] {*}$size]
     }
-    error "wiring: no subcircuit $name in the netlist"
+    return $plates
 }
 
 # Size {w l} of the one kit capacitor between two nets, in either order
