@@ -92,7 +92,7 @@ of each pixel, with the gate open and the anode low, from an AC current into
 P at 500 MHz. The first column below comes from the same AC measurement at tt
 on the tile schematic as it stood before drawing, with an estimated wiring
 load of 0.15 fF on X and 0.15 fF on P. The second comes from the pixel bench
-at tt on the first drawn tile, and the third from the second CI run on the
+at tt on the first drawn tile, and the third from the CI run of d1a3e80 on the
 present tile, whose M6 is 0.36 µm wide in place of 0.3 µm. All include M6's
 channel at 15 nA, which adds about 0.15 fF with P at V_S.
 
@@ -119,19 +119,24 @@ the bench's load of the unselected rows uses.
 
 V_S stays at its design value of 0.2 V. On the present tile the step is
 7.00 mV at ss_cold and 10.16 mV at ff_hot (``signoff run
-signoff/tile.toml`` in the second CI run), which keeps more than 15 % from
+signoff/tile.toml`` in the CI run of d1a3e80), which keeps more than 15 % from
 both ends of the 6 to 12 mV window, so no other value was needed.
 
-The readout is drawn as a strip 26 µm wide, twice the pixel pitch, so that
+The readout is drawn as one strip 26 µm wide, twice the pixel pitch, so that
 each column's converter sits beside its neighbours, odd columns at the top of
 the array and even columns at the bottom. Its blocks stack along the strip
-and mirror about the comparator, so hold_p and hold_n have the same shape and
-the same load. Each block is its own Magic script in ``layout/``, and each
-has its own configuration of kind analog, which holds zero DRC errors, an
-LVS match, its width and one row on the block alone. The blocks are drawn
-and signed off one at a time, and the strip itself is not yet drawn as one
-cell. The blocks are given below in the order of the strip, with their drawn
-sizes.
+and mirror about the comparator, so hold_p and hold_n have the same shape.
+Each CDAC turns its MSB end, where the hold node leaves, toward its sampler,
+so the hold node runs from the CDAC through the sampler's top plate to the
+comparator and never passes an LSB array. Each block is its own Magic script
+in ``layout/`` with its own configuration of kind analog, which holds zero
+DRC errors, an LVS match, its width and one row on the block alone.
+``layout/filcount_readout.tcl`` reads the built blocks, places them
+(mirrored top to bottom on the N side and for the comparator) and joins
+their tracks across each shared edge. ``signoff/readout.toml`` holds the
+strip to zero DRC errors, an LVS match, its width, hold_match and
+hold_lsb_coupling. The blocks are given below from the bottom of the strip,
+with their drawn sizes.
 
 .. list-table::
    :header-rows: 1
@@ -144,37 +149,87 @@ sizes.
      - 26 × 12
      - cascode over the sink, column on Metal2 at the tile's column a
      - compliance at most 0.4 V
-   * - Sampler, P side
-     - 26 × 30
-     - one drawing placed twice
-     - hold node within 0.1 LSB of VCM within 200 ns of a 1 V column step
    * - CDAC, P side
      - 21.3 × 237.1
      - MSB and LSB units two abreast with dummy rows at both ends, each
        element symmetric about its array's centre, VSS shields under the
        gaps between rows
      - step error at the major transitions at most 0.15 LSB
-   * - Comparator
+   * - Sampler, P side
+     - 26 × 32.2
+     - one drawing placed twice
+     - hold node within 0.1 LSB of VCM within 200 ns of a 1 V column step
+   * - Comparator, mirrored
      - 26 × 38.3
      - input pair as a row of four fingers in common centroid, latch,
-       precharge and integration capacitors mirrored, inputs from above and
-       below alike
+       precharge and integration capacitors mirrored, the strip's tracks on
+       the left matched by VSS copies on the right
      - six correct decisions at ±0.2 mV
-   * - CDAC, N side
+   * - Sampler, N side, mirrored
+     - 26 × 32.2
+     - the P side's drawing
+     -
+   * - CDAC, N side, mirrored
      - 21.3 × 237.1
      - the P side's drawing
      -
-   * - Sampler, N side
-     - 26 × 30
-     - the P side's drawing
-     -
 
-The strip is about 0.58 mm long. In the CDAC each control's inverter pair
-and switches sit at the left edge beside the array, and each bottom plate
-drops to its line under the column of units. The top plates of the MSB array
-join on a TopMetal1 sheet that forms the hold node, and those of the LSB
-array form the LSB-side node. The drawn blocks are pictured below, each from
-``make picture``.
+The strip is 589.0 µm long. The blocks meet by abutment, so every net that
+crosses a shared edge keeps one track for the whole strip, given below. Each
+block carries the tracks that cross it from 0.3 µm inside one edge to 0.3 µm
+inside the other, and the strip joins the ends. VSS alone runs from edge to
+edge and sets each block's outline. Every other shape keeps half its layer's
+spacing from a shared edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Centre x (µm)
+     - Width (µm)
+     - Blocks that carry it
+   * - col
+     - Metal2
+     - 0.55
+     - 0.3
+     - every block
+   * - vss
+     - Metal4
+     - 1.8
+     - 0.3
+     - every block
+   * - vdd_lv, vrefp, vrefn
+     - Metal4
+     - 2.5, 3.2, 3.9
+     - 0.3
+     - CDAC, sampler, comparator
+   * - vcm
+     - Metal4
+     - 4.6
+     - 0.3
+     - CDAC from its clamp, sampler, comparator
+   * - phs or phr, the side's clamp
+     - Metal4
+     - 5.3
+     - 0.3
+     - CDAC from its clamp, sampler to its clamp line
+   * - hold_p or hold_n
+     - TopMetal1 between CDAC and sampler, Metal4 between sampler and
+       comparator
+     - 13.0
+     - 2.0 and 0.2
+     - CDAC, sampler, comparator
+
+The strip's ports are those of the readout in section 4. Each is labelled on
+its track at the edge between the P CDAC and the P sampler, and the bias
+lines, comparator pins and DAC controls at the blocks' own pins.
+
+.. figure:: filcount_readout.png
+   :width: 20 %
+
+   The readout strip from ``make picture``, column source at the bottom, N
+   CDAC at the top.
 
 .. figure:: filcount_colsource.png
    :width: 40 %
@@ -184,7 +239,7 @@ array form the LSB-side node. The drawn blocks are pictured below, each from
 .. figure:: filcount_cds.png
    :width: 40 %
 
-   Sampler, one side.
+   Sampler, one side, its hold band at the top.
 
 .. figure:: filcount_cdac.png
    :width: 25 %
@@ -195,44 +250,60 @@ array form the LSB-side node. The drawn blocks are pictured below, each from
 .. figure:: filcount_comparator.png
    :width: 40 %
 
-   Comparator.
+   Comparator as drawn, inp entering at the top.
 
-The extracted capacitances of the readout are given below against the
-estimates that the schematic carried before drawing. They come from
-``signoff extract`` of each block.
+The extracted capacitances of the strip are given below against their
+budgets. They come from ``signoff extract signoff/readout.toml`` of the strip
+as drawn at 9bf2e83, and the coupling beside the bridge from the hold
+bench's post in the same configuration.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Estimate
+     - Budget
      - Extracted
-   * - Hold node, CDAC wiring to steady nets
-     - 20 fF
-     - 19.2 fF, 17.7 fF of it to VSS
-   * - Hold node, CDAC wiring to the MSB bottom plates
+   * - Hold node wiring beyond the plates, each side
+     - at most 40 fF
+     - 29.8 fF on hold_p and 31.1 fF on hold_n, 23.5 and 24.4 fF of it
+       to VSS and 2.1 fF to the column
+   * - Hold node wiring to the MSB bottom plates
      - none
-     - 22.9 fF, 0.74 fF a unit, which adds to each element's weight
-   * - Hold node, sampler wiring
-     - none
-     - 5.7 fF, 1.8 fF of it to the column
-   * - Hold node, comparator input wiring
-     - none
-     - 3.9 fF on inp, 4.9 fF on inn
-   * - LSB-side node, wiring to steady nets
-     - 8 fF
-     - 13.5 fF, 0.8 fF of it to the hold node
-   * - LSB-side node, wiring to the LSB bottom plates
+     - 22.9 fF a side, 0.74 fF a unit, which adds to each element's weight
+   * - hold_p against hold_n, whole node at 100 kHz
+     - within 1 %
+     - 2395.5 against 2396.7 fF at tt, 0.055 % at worst
+   * - Hold to LSB-side wiring beside the bridge, each side
+     - at most 0.1 fF
+     - 0.036 fF of 0.80 fF, the rest being the bridge's own plate edge
+   * - LSB-side node wiring to steady nets, each side
+     - 8 fF estimated before drawing
+     - 13.0 fF
+   * - LSB-side node wiring to the LSB bottom plates
      - none
      - 16.9 fF, 0.53 fF a unit
+   * - Column line along the strip
+     - none
+     - 151.8 fF, 133.8 fF of it to VSS
 
-The hold node's wiring beyond the plates stays within its 40 fF budget. The
-LSB-side node carries 5.5 fF more than its estimate, and each femtofarad
-there moves the 32-code transitions by about 0.04 LSB, so the bridge was
-sized again on the extracted CDAC. It is now 5.88 µm by 5.89 µm (52.9 fF),
-the size at which the cdac bench on the extracted netlist puts the 32-code
-and 128-code steps within 0.04 LSB of ideal at tt. Each 0.01 µm of its
-length moves those steps by about 0.05 LSB.
+Extraction lays a wire along every MIM plate's edge between its top-plate
+metal and its bottom plate, 0.74 fF for one MSB unit and 0.80 fF for the
+bridge. That wire scales with each plate, so it keeps the elements' ratios,
+and the hold_lsb_coupling row takes the bridge's share out by scaling the
+one-unit MSB element's wire by the plates' perimeters. The hold node's
+wiring beyond the plates stays within its 40 fF budget. The two hold nodes
+differ by 1.2 fF. Of their wiring, hold_n has 0.85 fF more to VSS,
+where inn runs under the comparator's capacitor sheet, and 0.9 fF more to the
+comparator's drain and tail nodes.
+
+The LSB-side node carries 5 fF more than its estimate, and each femtofarad
+there moves the 32-code transitions by about 0.04 LSB, so the bridge was sized
+on the extracted strip. It is 5.88 µm by 5.90 µm (53.0 fF). At 5.89 µm the
+cdac bench on the strip gave 0.041, 0.005, 0.005 and 0.086 LSB at tt,
+ss_cold, ss_hot and ff_hot, all of one sign, because the extracted wiring
+does not follow the MIM corners. 0.01 µm more length moves every major
+transition by about −0.05 LSB and centres the four corners, which the CI run
+gives as 0.015, 0.051, 0.051 and 0.037 LSB.
 
 3 Operation
 ===========
@@ -302,7 +373,7 @@ The subcircuit ports are listed below in order.
      - hold clamp d0 … d13 vcm vrefp vrefn vdd_lv vss
    * - filcount_comparator
      - inp inn clk enable outp outn vdd_lv vss
-   * - filcount_column
+   * - filcount_readout, the strip
      - col vbn vbc phs phr vcm vrefp vrefn clk enable dp0 … dp13 dn0 … dn13
        outp outn vdd_lv vss
    * - filcount_sar
@@ -316,8 +387,9 @@ The figures below come from two CI runs of ``signoff run
 signoff/filcount.toml`` on a clean clone. The first, of the landed commit
 3762b65, simulates the pixel tile as extracted from its layout and the column
 source, sampler, CDAC and comparator from their schematics with estimated
-loads. The second, of commit d1a3e80, simulates every block as extracted from
-its layout, and its run notes no schematic simulation of any listed cell.
+loads. The second, of commit 9bf2e83, simulates the tile and the readout strip
+as extracted from their layouts, and its run notes no schematic simulation
+of any listed cell.
 Both run the column model in Icarus with parameters from its own block runs
 at each corner. The table gives each row with its limit and, for each run,
 its least and greatest value over tt, ss_cold, ss_hot and ff_hot and its
@@ -333,7 +405,7 @@ transistors.
      - Schematic readout, CI run of 3762b65
      -
      -
-     - Extracted readout, CI run of d1a3e80
+     - Extracted strip, CI run of 9bf2e83
      -
      -
    * -
@@ -350,16 +422,16 @@ transistors.
      - 6.63
      - 7.97 (ff_hot)
      - 5.45 (ss_cold)
-     - 6.66
-     - 7.98 (ff_hot)
+     - 6.65
+     - 8.00 (ff_hot)
    * - Counting INL at 0 to 40 events (event)
      - ≤ 0.25 at tt, ≤ 0.35
      - 0.050 (ff_hot)
      - 0.060
      - 0.074 (ss_cold)
-     - 0.000 (ss_hot, ff_hot)
-     - 0.060
-     - 0.060 (tt)
+     - 0.000 (ff_hot)
+     - 0.045
+     - 0.110 (ss_cold)
    * - Row read and converted (µs)
      - ≤ 2
      - 1.559
@@ -398,8 +470,8 @@ transistors.
      - 0.073
      - 0.092 (ss_hot)
      - 0.066 (ff_hot)
-     - 0.072
-     - 0.089 (ss_hot)
+     - 0.071
+     - 0.088 (ss_hot)
    * - Droop over a 20 µs hold at 70 °C (event), stretch
      - ≤ 0.2
      - 0.035 (ff_hot)
@@ -413,17 +485,17 @@ transistors.
      - 0.106
      -
      - 0.325
-     - 0.074
+     - 0.121
      -
-     - 0.338
+     - 0.420
    * - Model code at 20 events against the transistors
      - ≤ 3 %
      - 0.0 % (ss_hot)
      - 0.75 %
      - 0.92 % (ss_cold)
-     - 0.63 % (ff_hot)
+     - 0.0 % (ss_cold)
      - 0.75 %
-     - 0.92 % (ss_cold)
+     - 0.89 % (ss_hot)
    * - Resolved Poisson peaks at a mean of 5 events
      - ≥ 11
      - 11
@@ -456,9 +528,8 @@ transistors.
      -
      - 5.59 and 0.180
      -
-
 The rows of the project's own are given below from the second run, the
-extracted readout, with the worst value and its corner.
+extracted strip, with the worst value and its corner.
 
 .. list-table::
    :header-rows: 1
@@ -469,16 +540,16 @@ extracted readout, with the worst value and its corner.
      - Where
    * - Zero-event offset of the CDS difference on C
      - ≤ 0.25 event
-     - 0.016 event
+     - 0.015 event
      - ss_cold
    * - Reset level after 40 events against 0 events
      - ≤ 0.05 event
-     - 0.042 event
+     - 0.046 event
      - ss_hot
    * - Change of the zero-event offset between a 2 µs and a 100 µs frame
      - ≤ 0.05 event
      - 0.001 event
-     - ss_hot
+     - tt
    * - First event 2 µs after opening, M6 4.5σ weak, share of the mean step
      - ≥ 0.97
      - 0.989
@@ -489,7 +560,7 @@ extracted readout, with the worst value and its corner.
      - ss_hot
    * - M6's charge during the anode dwell at 4.5σ strong, share of the step
      - ≤ 5 %
-     - 3.5 %
+     - 3.6 %
      - ss_hot
    * - Spread σ of ln I of M6 against its replica, 30 samples
      - ≤ 0.30
@@ -503,26 +574,33 @@ extracted readout, with the worst value and its corner.
      - ≤ 3.3 V
      - 3.267 V (M4)
      - ff_hot
-   * - Comparator clock edge to decision at 0.2 mV
+   * - Comparator clock edge to decision at 0.2 mV, in the strip
      - ≤ 25 ns
-     - 17.2 ns
+     - 17.9 ns
      - ss_hot
-   * - Correct comparator decisions at ±0.2 mV
+   * - Correct comparator decisions at ±0.2 mV, in the strip
      - 6 of 6
      - 6 of 6
      - every corner
-   * - Positive and negative samples of the comparator deck
+   * - Positive and negative samples of the strip's comparator deck
      - 0.18 to 0.22 mV in magnitude
-     - 0.196 and −0.200 mV
-     - tt, ss_hot
-   * - CDAC step error at the major transitions, no mismatch
-     - ≤ 0.15 LSB
-     - 0.076 LSB
+     - 0.194 and −0.197 mV
      - ff_hot
+   * - CDAC step error at the major transitions, no mismatch, in the strip
+     - ≤ 0.15 LSB
+     - 0.051 LSB
+     - ss_hot
    * - hold_p against hold_n capacitance
      - ≤ 1 %
-     - 0.045 % (2394 fF at tt)
+     - 0.055 % (2395.5 and 2396.7 fF at tt)
      - ff_hot
+   * - Hold's wiring to its LSB side beside the bridge, signoff/readout.toml
+     - ≤ 0.1 fF
+     - 0.036 fF
+     - every corner
+
+The reset level after 40 events now reads 0.046 event at ss_hot against 0.042
+on the separately drawn blocks, with 0.004 event of margin.
 
 The hv stress figure takes each hv device of pixel a0 in the 40-event tile,
 of the column source, of both sampler clamps and of both LSB-side clamps over
@@ -530,26 +608,27 @@ the whole count run. M4 is the worst at every corner, when RST is kicked
 17 mV above the row-driver rail as VRST rises at the end of the flush with
 M4 on. At the ss corners the rail is the 2.97 V supply and M4 sees 2.985 V.
 
-The count bench took 18.6 minutes at tt, 26.9 at ss_cold, 17.6 at ss_hot and
-18.5 at ff_hot in the second run, each on one core beside the other
-corners, and the whole CI run took 31 minutes 33 seconds on 8 cores.
+In the second run the count bench on the extracted strip took about 20
+minutes a corner of wall time, each on one core beside the other benches,
+and the whole CI run took 26 minutes 27 seconds on 8 cores.
 
 The code against events at each corner is plotted below with each corner's
-least-squares line, from the count bench of the same run.
+least-squares line, from the count bench of the CI run of d1a3e80, on the
+separately drawn blocks.
 
 .. figure:: count_codes.png
    :width: 80 %
 
-   Code against events, count bench of the second CI run, extracted tile
+   Code against events, count bench of the CI run of d1a3e80, extracted tile
    and readout.
 
-The step of pixel a0 over the 30 mismatch samples of the same run is
+The step of pixel a0 over the 30 mismatch samples of that run is
 plotted below.
 
 .. figure:: step_histogram.png
    :width: 80 %
 
-   Step over 30 mismatch samples at tt, step bench of the second CI run,
+   Step over 30 mismatch samples at tt, step bench of the CI run of d1a3e80,
    extracted tile.
 
 Two design equations are set against the simulated figures. The code per
@@ -562,7 +641,7 @@ The step equation of section 1 is set against the pixel bench at each
 corner. C_P and C_T come from AC runs at P and at C, V_T5 is V_EB less X's
 peak in the first event, and C_OV5 is C_P times the share of an AC drive of
 the anode that reaches P with M5 off. The terms and both equations' errors
-are given below, from the pixel bench of the second CI run on the extracted
+are given below, from the pixel bench of the CI run of d1a3e80 on the extracted
 tile.
 
 .. list-table::
@@ -628,7 +707,7 @@ corrected equation then stays within 2.5 % of the run at every corner.
 The read noise is an estimate built from .noise, the kT/C of every sampling
 phase and the quantisation, since the transient analysis is noiseless. Its
 terms at each corner are given below in event rms, from the noise bench of
-the second CI run, on the extracted tile and readout.
+the CI run of d1a3e80, on the extracted tile and readout.
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +754,7 @@ inside its 130 µV budget.
 .. figure:: noise_budget.png
    :width: 80 %
 
-   Read-noise terms at each corner, noise bench of the second CI run,
+   Read-noise terms at each corner, noise bench of the CI run of d1a3e80,
    extracted tile and readout, estimate.
 
 7 Column model
@@ -699,7 +778,7 @@ the extracted tile. It then simulates one row of the transistor column at 0
 and at 20 events and compares the signal codes. The CDAC and sampler
 capacitances now come from the extracted netlists, where each wiring
 capacitance joins the element of the nets it touches. The figures are given
-below from the second CI run.
+below from the CI run of d1a3e80.
 
 .. list-table::
    :header-rows: 1
@@ -747,12 +826,12 @@ the lowest bin between it and each neighbour.
 .. figure:: poisson_histogram.png
    :width: 80 %
 
-   Model histogram at tt, model bench of the second CI run.
+   Model histogram at tt, model bench of the CI run of d1a3e80.
 
 The dnl bench measures every element of both CDACs in each of 20 mismatch
 samples, by switching one element at a time with the hold nodes floating,
 and finds each code's transition level in the model's converter by
-bisection. On the extracted CDAC, in the second CI run, the worst DNL was
+bisection. On the extracted CDAC, in the CI run of d1a3e80, the worst DNL was
 0.338 LSB (sample 1) and the smallest worst case 0.074 LSB, against the
 specification's ±0.5 LSB.
 
@@ -763,12 +842,12 @@ The logic bench drives ``rtl/filcount_sar.sv`` through the model's converter
 in Icarus. It converts 0 to 40 events at the smallest and largest step and
 the centre of every code from 0 to 1023, checks every code against the one
 expected from the converter's own code width, and watches every output for an
-unknown value from reset onward. In the second CI run it made 5392 checks with no
+unknown value from reset onward. In the CI run of d1a3e80 it made 5392 checks with no
 failure and no unknown output.
 
 ``flow/flow.tcl`` runs the stock OpenROAD flow on sg13g2_stdcell for the SAR
 control at 16 MHz with the slow and fast corners and a 5 % derate, and then
-times the routed block at each corner on its own. The second CI run routed it with
+times the routed block at each corner on its own. The CI run of d1a3e80 routed it with
 no violation, with a worst setup slack of 5.59 ns at the slow corner and a
 worst hold slack of 0.180 ns at the fast corner. The wire parasitics come
 from the flow's one typical RC rule file at both corners.

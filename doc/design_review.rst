@@ -263,3 +263,79 @@ on the extracted tile and readout, which the datasheet gives.
        from a step of the P side's VREFP.
      - rows comparator_positive_sample and comparator_negative_sample
        (within 10 % of 0.2 mV, 0.196 to 0.197 mV and −0.1997 to −0.2005 mV)
+
+5 Review of the drawn readout
+=============================
+
+The readout as drawn block by block was reviewed by reading its layout
+scripts, netlists, extractions and decks, by running the cdac, step and hold
+benches at tt, a copy of the cdac bench with added coupling and two Magic
+scripts that abut the drawn cells in the plan's order. The findings that the
+readout strip answers are listed below. The figures are those of the CI run
+of 9bf2e83 on a clean clone, on the extracted strip and tile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 22
+     - The drawn blocks could not be assembled. The sampler and the column
+       source carried the column on Metal2 at x = 0.40 to 0.70 µm, where
+       the CDAC's VSS rail (0.30 to 0.60 µm) and the comparator's VSS trunk
+       (0.2 to 0.4 µm) lay, so abutment merged the column with VSS. The
+       CDAC's hold left on TopMetal1 and the comparator's inputs on Metal4,
+       so hold and the comparator did not meet.
+     - serious
+     - The strip's tracks are fixed once in ``layout/draw.tcl``: the column
+       on Metal2 at 0.55 µm, VSS, VDD_LV, VREFP, VREFN, VCM and the clamp
+       on Metal4 at 1.8 to 5.3 µm, and hold at 13 µm. Every block carries
+       the tracks that cross it, and ``layout/filcount_readout.tcl`` places
+       the blocks and joins the tracks at each shared edge.
+     - ``signoff/readout.toml``: DRC 0, LVS match, width 26 µm, and the
+       faults readout_abutment (the column's join left out at the source's
+       edge) and comparator_order caught by LVS
+   * - 23
+     - No bench saw the wiring between the blocks. In the plan's order hold
+       ran about 100 µm past the LSB array, where 1 fF to the LSB-side node
+       moves every major transition by about 0.5 LSB, and hold_match could
+       only see the comparator's own inputs.
+     - serious
+     - The strip runs source, P CDAC, P sampler, comparator, N sampler,
+       N CDAC, with each CDAC's MSB end toward its sampler, so hold never
+       passes an LSB array. Every bench of the column simulates the
+       extracted strip, and the bridge was sized again on it (5.88 by
+       5.90 µm).
+     - rows hold_lsb_coupling (0.036 fF beside the bridge),
+       hold_match (0.055 %), cdac_major_step (0.051 LSB) and
+       adc_dnl (0.121 to 0.420 LSB over 20 samples) on the extracted strip
+   * - 24
+     - The cdac bench loaded hold with the sampler but not the comparator.
+       The step, pixel and droop fixture stood in for both sampler sides
+       with one 0.75 pF capacitor. The fault cdac_unit was a slip of the
+       bridge's size, not of a unit.
+     - minor
+     - The cdac and comparator decks of the column place the strip. The
+       fixture loads column a with the whole strip, both clamps closed and
+       the words at the sampling word, and column b with a bench sink. The
+       fault is named cdac_bridge.
+     - cdac and step benches on the extracted strip (step 7.00 to 10.16 mV)
+   * - 25
+     - CI used 201 core-minutes, so a 2-core machine would need over 100 of
+       its 120 minutes before any binary bench.
+     - moderate
+     - A step mismatch sample counts two events, the step, pixel and droop
+       decks step at up to 5 ns, the comparator decks' ramp has eight
+       points and the strip's deck shorter rows, the bridge slip is aimed at
+       the cdac bench, and the count deck saves fewer nodes. No row, locked
+       sample count, corner or fault was dropped. The count deck's step
+       guide was found to set no corner, and steps the deck does not need
+       are left to the search for the comparator's stiff point.
+     - 191 core-minutes and 26 minutes 27 seconds of wall time for ``.ci/run`` on 8
+       cores, above the 140 core-minutes aimed at; the count bench (about
+       20 minutes a corner) and the model bench (about 9) are the largest
+       parts

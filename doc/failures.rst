@@ -368,3 +368,115 @@ command, which the kit's device generators call. The shared file now holds
 only rect, square, via1 and via2, each script keeps its port helper after
 its last device, and every block's GDS equals the one drawn before in every
 layer and label.
+
+1.34 Tracks that stop short of the edges shrank the outline
+-----------------------------------------------------------
+
+Each block of the strip first drew every track 0.3 µm inside its top and
+bottom edges, so that the strip joins them. The cell's bounding box then
+shrank by 0.3 µm at each end, and both the height row and the strip's
+placement read that box. The vss track now runs from edge to edge in every
+block, where it sets the outline and joins its neighbours by abutment, and
+the other tracks stop short and are joined by the strip.
+
+1.35 Tail source open through a small stack pad
+-----------------------------------------------
+
+LVS of the comparator found the tail's source reaching vss only through the
+substrate. The kit's via stack that joins the new Metal4 vss track carries a
+Metal1 pad of 0.29 by 0.21 µm, which sat above the source line without
+touching it, and the same pad failed the Metal1 area rule. A 0.4 µm Metal1
+square under the stack joins both. The stack on the gating rail also poked
+5 nm below the rail and made a notch with the enable inverter's finger, so it
+sits 0.1 µm below the rail's centre.
+
+1.36 Tracks on one side moved the comparator's offset
+-----------------------------------------------------
+
+With the strip's Metal4 tracks through its left side, the drawn comparator's
+offset moved from −0.061 to about −0.21 mV, and it decided three of six at
+±0.2 mV at tt and ss_hot. The tracks shielded the left evaluate trunk from
+the left drain riser (0.380 to 0.285 fF, against 0.399 fF on the right) and
+added about 0.25 fF to left_drain. Mirror copies of the five tracks on the
+right, each on vss, restore the balance. Shifting every gating column right
+by 0.2 µm then left −0.124 mV, because it moved evaluate's via at the vdd
+rail and undid the balance that the dummy stub sets, so only the enable
+inverter's column moved. The offset is −0.061 mV again at every corner.
+
+1.37 The hold coupling row read the bridge's own edge
+-----------------------------------------------------
+
+The first reading of hold's coupling to its LSB side on the extracted strip
+gave 0.80 fF a side against its 0.1 fF row. The same 0.80 fF stands in the
+CDAC drawn alone, and every unit carries the like between its top-plate
+metal and its bottom plate (0.74 fF for one MSB unit, 0.55 fF for one LSB
+unit), so it is the wire that extraction lays along the bridge's own plate
+edge, part of the bridge on which the bridge was sized. The figure now takes
+that edge wire out, from the side's one-unit MSB element scaled by the
+plates' perimeters, and reads 0.036 fF beside the bridge.
+
+1.38 Probes inside the strip were not renamed
+---------------------------------------------
+
+With the strip placed inside a column subcircuit, the decks' probes such as
+``xcolumn.xreadout.xdacp.lsbside`` reached the extracted strip unchanged,
+where the net is ``xdacp_lsbside``, and ngspice refused them. signoff renames
+inner probes only below a listed cell placed in the deck itself, so the decks
+place the strip directly as ``XREADOUT`` and probe ``xreadout.xdacp.lsbside``,
+and the column subcircuit, which held only the strip, is gone.
+
+1.39 The strip's pedestals follow the DAC word
+----------------------------------------------
+
+The comparator deck on the strip first kept the P side's every element high
+and the N side's low for the whole run, so that a step of the shared VREFP
+would move hold_p alone. Its samples then read +0.219 and −0.179 mV, the
+second outside its row. The clamps' pedestals differed by 25 µV at tt
+(−1.326 mV on the side with every element high, −1.351 mV on the other), and
+a run with the words swapped moved the difference to the other side, so the
+pedestal follows the word. The extracted strip couples each clamp line to
+every MSB plate of its side by about 0.4 fF, the likely path, which was not
+confirmed by a run. The rows now take the sampling word of a conversion, each
+in a run of its own, and only the offset ramp uses the split word, whose
+pedestal the ramp reads as part of the difference. At ss_hot that pedestal
+difference reached 0.31 mV, past the ramp's ±0.25 mV, and the offset read
+−0.31 mV from a flip at the ramp's first step. The first run now ends with
+the same release, and the difference it leaves shifts the second run's ramp,
+which then spans zero at every corner (offset −0.036 to −0.100 mV).
+
+1.40 The count deck's step guide set no corner
+----------------------------------------------
+
+The count deck's guide sources were meant to hold the steps to 2 ns through
+each read slot, as section 1.17 says. Their pulses have a width of 0, which
+ngspice takes as its default of the whole run, so each source rises once and
+then sets no corner, and every read ran at the deck's 5 ns maximum step. A
+bare deck gives 611 time points without the guide, 627 with it and 5027 with
+a width of 1 ns. With the strip on its schematic the deck stopped with
+"timestep too small" at ss_cold without the guide, with 2 ns working guides
+over the conversions, and at tt in its earlier form, each time about 10 ns
+after a falling clock edge during the comparator's regeneration. Working
+1 ns guides over the conversions ran through at ss_cold at 34 % more time
+points. The deck keeps the sources, under which it ran at every corner on
+the extracted strip, with a comment that says what they do, until the
+comparator's stiff point is found.
+
+1.41 Longer steps dropped SPAD events
+-------------------------------------
+
+At maximum steps of 10 or 20 ns the SPAD trigger's PULSE train lost events
+2, 3, 17 and 19 of 20 in the step deck, each reading a step of 0 mV. A PWL
+train with the same corners kept all twenty. Every fixture deck now steps at
+most 5 ns, where no event is lost.
+
+1.42 The strip made the fixture decks four times dearer
+-------------------------------------------------------
+
+Carrying the whole strip on column a made each time point of the step, pixel
+and droop decks about four times dearer, and those decks still ran at the
+1 ns that ``tran 1n`` gives as its maximum step. Steps of up to 5 ns and two
+events in each step mismatch sample, told from a corner run by the VG
+replica's threshold shift, brought the step bench from about 102 to 13
+core-minutes, the pixel bench from 350 to 161 s and the droop bench from 251
+to 65 s at tt, with every figure within 0.5 % (runs on the strip's
+schematic).
