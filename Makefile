@@ -13,7 +13,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYERS    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 PYTHON    ?= python3
 
-.PHONY: all build layout picture column model logic flow test test-tools test-logic test-cosim signoff plots crossed clean
+.PHONY: all build layout picture column model logic flow test test-tools test-logic test-cosim signoff plots crossed fullwell clean
 
 all: build
 
@@ -134,6 +134,18 @@ plots: $(VENV)/matplotlib.stamp
 
 crossed: build
 	SIGNOFF=$(SIGNOFF) tclsh tools/crossed.tcl
+
+# The whole column from 40 to 80 events at tt and ss_cold, side by side.
+FULLWELL_CORNERS := tt ss_cold
+
+fullwell: build
+	mkdir -p $(BUILD)/fullwell
+	pids=""; for corner in $(FULLWELL_CORNERS); do \
+	    $(SIGNOFF) sim corners/fullwell.toml fullwell --corner $$corner \
+	        --out $(BUILD)/fullwell/$$corner >$(BUILD)/fullwell/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(FULLWELL_CORNERS); do cat $(BUILD)/fullwell/$$corner.log; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

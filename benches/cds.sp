@@ -12,7 +12,7 @@ cds bench
 * pedestal.
 
 .options method=gear reltol=1e-4 num_threads=1
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 
 .include $ROOT/spice/filcount_cdac.spice
 

@@ -8,7 +8,7 @@ colsource bench
 * current falls to 97 % of its value at 1.5 V.
 
 .options method=gear reltol=1e-4 num_threads=1
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/spice/filcount_cds.spice

@@ -65,7 +65,7 @@ proc nets {netlist} {
 }
 
 proc deck {header netlist} {
-    global first_slot_ns slot_ns sample_step_ns reference_ff swing vrefn_step
+    global root first_slot_ns slot_ns sample_step_ns reference_ff swing vrefn_step
     set slots $::dnl::slots
     set names [nets $netlist]
     dict with names {}
@@ -90,7 +90,8 @@ proc deck {header netlist} {
         "" \
         "* Clamps open at 50 ns" \
         "* An ideal switch also clamps each hold node, so no charge is injected there." \
-        "VCLAMP clamp 0 PWL(0 {min(vdd,3.25)} 50n {min(vdd,3.25)} 51n 0)" \
+        ".include [file join $root benches filcount_rail.spice]" \
+        "VCLAMP clamp 0 PWL(0 {vrow} 50n {vrow} 51n 0)" \
         "SHP $hold_p vcm clamp 0 holdclamp" \
         "SHN $hold_n vcm clamp 0 holdclamp" \
         ".model holdclamp sw vt=1 vh=0.1 ron=100 roff=1e18" \

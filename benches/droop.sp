@@ -5,7 +5,7 @@ droop bench
 * Pixel a0 counts 20 events 1 us apart, then the gate closes and the counter
 * holds for 20 us. The drift of C is given in events of the run's own step.
 
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 
@@ -33,9 +33,8 @@ droop bench
 save v(c_a0)
 let hold_end = close_time + hold_time
 let stop = hold_end + 10n
-* Steps of up to 5 ns. Keep them no longer, because at 10 ns the trigger's
-* pulse train drops events.
-tran 1n $&stop 0 5n
+* Steps of up to 20 ns cross the exposure and the hold.
+tran 1n $&stop 0 20n
 let before_first = first_time - 50n
 let before_close = close_time - 50n
 meas tran c_start find v(c_a0) at=$&before_first

@@ -71,7 +71,10 @@ XSA0 anode_a0 trigger 0 filcount_spad
 XSA1 anode_a1 0 0 filcount_spad
 XSB0 anode_b0 0 0 filcount_spad
 XSB1 anode_b1 0 0 filcount_spad
-VTRIGGER trigger 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u {nevents})
+* The train repeats one PWL pulse, whose corners hold at long steps, and the
+* trigger passes it until half a microsecond after the last event.
+VTRAIN train 0 PWL(0 0 0.5u 0 0.5001u 1 0.5006u 1 0.5007u 0 1u 0) r=0 td={tfirst-0.5u}
+BTRIGGER trigger 0 V = v(train)*(time < {tfirst+nevents*1u-0.5u} ? 1 : 0)
 
 * ------------------------------------------------------------------------------
 * Inner pixel nodes
@@ -118,14 +121,14 @@ VRST0 rst0_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
 + {tslot+trst} 0 {tslot+trst+1n} {vrow} {tslot+trelease} {vrow} {tslot+trelease+1n} 0
 + {tread+trst} 0 {tread+trst+1n} {vrow} {tread+trelease} {vrow} {tread+trelease+1n} 0)
 RRST0 rst0_source rst_0 1k
-VVRST0 vrst0_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tslot+trst} {vrow} {tslot+trst+1n} 0.4 {tslot+trst+tflush} 0.4 {tslot+trst+tflush+1n} {vrow}
-+ {tread+trst} {vrow} {tread+trst+1n} 0.4 {tread+trst+tflush} 0.4 {tread+trst+tflush+1n} {vrow})
+VVRST0 vrst0_source 0 PWL(0 {vflush} {tflush} {vflush} {tflush+1n} {vrow}
++ {tslot+trst} {vrow} {tslot+trst+1n} {vflush} {tslot+trst+tflush} {vflush} {tslot+trst+tflush+1n} {vrow}
++ {tread+trst} {vrow} {tread+trst+1n} {vflush} {tread+trst+tflush} {vflush} {tread+trst+tflush+1n} {vrow})
 RVRST0 vrst0_source vrst_0 1k
 
 * row 1, power-up reset only
 VRS1 rs_1 0 0
 VRST1 rst1_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0)
 RRST1 rst1_source rst_1 1k
-VVRST1 vrst1_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow})
+VVRST1 vrst1_source 0 PWL(0 {vflush} {tflush} {vflush} {tflush+1n} {vrow})
 RVRST1 vrst1_source vrst_1 1k

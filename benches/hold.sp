@@ -9,7 +9,7 @@ hold bench
 * whole, on both sides alike.
 
 .options method=gear reltol=1e-4 num_threads=1
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param fhold=100k
 
 .include $ROOT/spice/filcount_readout.spice

@@ -14,7 +14,7 @@
 * Each exposure starts at the reset of the row's own slot, row k at
 * tslot + k trow. The gate opens once both rows are deselected, 2 us before
 * the first event, and each row is read again at tread + k trow.
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25
@@ -37,6 +37,10 @@
 .param tdeselect=1.7u
 
 .options num_threads=1
+
+* Solve with KLU, as the count deck does. The default sparse solver stopped
+* this deck with "timestep too small" in the comparator's regeneration.
+.options klu
 
 .include $ROOT/spice/filcount_readout.spice
 .include $ROOT/benches/filcount_spad.spice
@@ -92,7 +96,10 @@ XLOGIC clk start reset_n outp
 
 XSPAD0 anode0 trigger0 0 filcount_spad
 XSPAD1 anode1 trigger1 0 filcount_spad
-VTRIG0 trigger0 0 PULSE(0 1 {tfirst} 0.1n 0.1n 0.5n 1u {nevents})
+* The train repeats one PWL pulse, whose corners hold at long steps, and the
+* trigger passes it until half a microsecond after the last event.
+VTRAIN train 0 PWL(0 0 0.5u 0 0.5001u 1 0.5006u 1 0.5007u 0 1u 0) r=0 td={tfirst-0.5u}
+BTRIG0 trigger0 0 V = v(train)*(time < {tfirst+nevents*1u-0.5u} ? 1 : 0)
 VTRIG1 trigger1 0 0
 
 * ------------------------------------------------------------------------------
@@ -118,9 +125,9 @@ VRST0 rst0_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
 + {tslot+0*trow+trst} 0 {tslot+0*trow+trst+1n} {vrow} {tslot+0*trow+trelease} {vrow} {tslot+0*trow+trelease+1n} 0
 + {tread+0*trow+trst} 0 {tread+0*trow+trst+1n} {vrow} {tread+0*trow+trelease} {vrow} {tread+0*trow+trelease+1n} 0)
 RRST0 rst0_source rst0 1k
-VVRST0 vrst0_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tslot+0*trow+trst} {vrow} {tslot+0*trow+trst+1n} 0.4 {tslot+0*trow+trst+tflush} 0.4 {tslot+0*trow+trst+tflush+1n} {vrow}
-+ {tread+0*trow+trst} {vrow} {tread+0*trow+trst+1n} 0.4 {tread+0*trow+trst+tflush} 0.4 {tread+0*trow+trst+tflush+1n} {vrow})
+VVRST0 vrst0_source 0 PWL(0 {vflush} {tflush} {vflush} {tflush+1n} {vrow}
++ {tslot+0*trow+trst} {vrow} {tslot+0*trow+trst+1n} {vflush} {tslot+0*trow+trst+tflush} {vflush} {tslot+0*trow+trst+tflush+1n} {vrow}
++ {tread+0*trow+trst} {vrow} {tread+0*trow+trst+1n} {vflush} {tread+0*trow+trst+tflush} {vflush} {tread+0*trow+trst+tflush+1n} {vrow})
 RVRST0 vrst0_source vrst0 1k
 
 VRS1 rs1_source 0 PULSE(0 {vrow} {tslot+1*trow} 1n 1n {tdeselect} {tread-tslot} 2)
@@ -129,9 +136,9 @@ VRST1 rst1_source 0 PWL(0 {vrow} {treset} {vrow} {treset+1n} 0
 + {tslot+1*trow+trst} 0 {tslot+1*trow+trst+1n} {vrow} {tslot+1*trow+trelease} {vrow} {tslot+1*trow+trelease+1n} 0
 + {tread+1*trow+trst} 0 {tread+1*trow+trst+1n} {vrow} {tread+1*trow+trelease} {vrow} {tread+1*trow+trelease+1n} 0)
 RRST1 rst1_source rst1 1k
-VVRST1 vrst1_source 0 PWL(0 0.4 {tflush} 0.4 {tflush+1n} {vrow}
-+ {tslot+1*trow+trst} {vrow} {tslot+1*trow+trst+1n} 0.4 {tslot+1*trow+trst+tflush} 0.4 {tslot+1*trow+trst+tflush+1n} {vrow}
-+ {tread+1*trow+trst} {vrow} {tread+1*trow+trst+1n} 0.4 {tread+1*trow+trst+tflush} 0.4 {tread+1*trow+trst+tflush+1n} {vrow})
+VVRST1 vrst1_source 0 PWL(0 {vflush} {tflush} {vflush} {tflush+1n} {vrow}
++ {tslot+1*trow+trst} {vrow} {tslot+1*trow+trst+1n} {vflush} {tslot+1*trow+trst+tflush} {vflush} {tslot+1*trow+trst+tflush+1n} {vrow}
++ {tread+1*trow+trst} {vrow} {tread+1*trow+trst+1n} {vflush} {tread+1*trow+trst+tflush} {vflush} {tread+1*trow+trst+tflush+1n} {vrow})
 RVRST1 vrst1_source vrst1 1k
 
 * ------------------------------------------------------------------------------
@@ -187,9 +194,8 @@ BCODE code 0 V = (v(c0)>{vdd_lv/2})*1 + (v(c1)>{vdd_lv/2})*2 + (v(c2)>{vdd_lv/2}
 
 .control
 save v(code) v(c_a0) v(c_a1) v(xreadout.hold_p) v(xreadout.hold_n)
-* Steps of at most 1.5 ns, because at 2 ns the drawn comparator's
-* regeneration stopped the run with "timestep too small" at tt.
-tran 0.5n $&stop_time 0 1.5n
+* Steps of up to 20 ns cross the exposure between events.
+tran 0.5n $&stop_time 0 20n
 
 * codes, 1700 ns into each row
 let at = read_start + 1.7e-6

@@ -6,7 +6,7 @@
 * The model bench fits the shrinking step to these levels. It writes the
 * corner's header and netlist in front of this deck.
 
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param vsnom=0.2
 .options num_threads=1
 
@@ -29,9 +29,9 @@
 .control
 save v(c_a0)
 
-* Steps of up to 5 ns between events keep the 60 us short to simulate.
+* Steps of up to 20 ns between events keep the 60 us short to simulate.
 let stop = first_time + event_count*1u
-tran 1n $&stop 0 5n
+tran 1n $&stop 0 20n
 
 * level before the first event and 950 ns after each event
 let before_first = first_time - 50n

@@ -21,7 +21,7 @@
 * of a copy of the input pair, weighted by the window's sinc squared, gives
 * its term.
 
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param vsnom=0.2
 .param vcmnom=0.55
 .param vrefpnom=0.25
@@ -154,7 +154,7 @@ VRS rs_source 0 DC {vrow}
 RRS rs_source rs 1k
 VRST rst_source 0 DC 0 PWL(0 0 0.1u 0 0.101u {vrow} 0.18u {vrow} 0.181u 0)
 RRST rst_source rst 1k
-VVRST vrst_source 0 DC {vrow} PWL(0 {vrow} 0.1u {vrow} 0.101u 0.4 0.12u 0.4 0.121u {vrow})
+VVRST vrst_source 0 DC {vrow} PWL(0 {vrow} 0.1u {vrow} 0.101u {vflush} 0.12u {vflush} 0.121u {vrow})
 RVRST vrst_source vrst 1k
 VRSOFF rs_off 0 0
 VRSTOFF rst_off 0 0

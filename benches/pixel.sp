@@ -6,7 +6,7 @@ pixel bench
 * taken against the mean step of pixel a0 over 20 events at nominal M6, and
 * the mismatch run stays with the step bench, so this deck runs once a corner.
 
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 
@@ -37,6 +37,7 @@ pixel bench
 .csparam slot_time={tslot}
 .csparam first_time={tfirst}
 .csparam open_time={topen}
+.csparam close_time={tclose}
 .csparam read_time={tread}
 .csparam deselect_time={tdeselect}
 .csparam signal_time={tsignal}
@@ -50,11 +51,13 @@ pixel bench
 .csparam vs_nominal={vsnom}
 
 .control
-save v(c_a0) v(p_a0) v(p_a1) v(p_b0) v(p_b1) v(x_a0) v(anode_a0) v(vs)
+save v(c_a0) v(p_a0) v(p_a1) v(p_b0) v(p_b1) v(x_a0) v(anode_a0) v(vs) v(vg)
 
 * Values cross from one analysis plot to the next as variables.
 set slot = "$&slot_time"
 set first = "$&first_time"
+set open = "$&open_time"
+set close = "$&close_time"
 set read = "$&read_time"
 set deselect = "$&deselect_time"
 set signal = "$&signal_time"
@@ -113,11 +116,12 @@ reset
 * Reference step, twenty events at nominal M6
 * ------------------------------------------------------------------------------
 
-* Every transient takes steps of up to 5 ns. Keep them no longer, because at
-* 10 ns the trigger's pulse train drops events.
+* Every transient takes steps of up to 20 ns between events.
+* This run goes on 100 ns past the closing, so that it holds both gate edges.
+* Each edge kicks VG at once, and the generator then only brings it back.
 
-let stop = read_time + 1u
-tran 1n $&stop 0 5n
+let stop = $close + 100n
+tran 1n $&stop 0 20n
 let before_first = $first - 50n
 let after_first = $first + 950n
 let after_last = $first + ($events - 1)*1u + 950n
@@ -128,6 +132,18 @@ let step_mv = (c_start - c_end)/$events*1000
 let first_step_mv = (c_start - c_first)*1000
 echo "reference_step_mv = $&step_mv"
 echo "reference_first_step_mv = $&first_step_mv"
+
+* VG's excursion over the opening and the closing
+let before_open = $open - 50n
+let window_end = $close + 100n
+meas tran vg_level find v(vg) at=$&before_open
+meas tran vg_high max v(vg) from=$open to=$&window_end
+meas tran vg_low min v(vg) from=$open to=$&window_end
+let vg_rise = vg_high - vg_level
+let vg_fall = vg_level - vg_low
+* larger of the rise and the fall
+let vg_excursion_mv = (vg_rise + vg_fall + abs(vg_rise - vg_fall))/2*1000
+echo "vg_excursion_mv = $&vg_excursion_mv"
 
 set step_nominal = "$&step_mv"
 set first_nominal = "$&first_step_mv"
@@ -179,7 +195,7 @@ reset
 * against its replica, about the tail of a QVGA array.
 alter @i.xbias.ig[dc] = $bias_current*$weak_factor
 let stop = $first + 2u
-tran 1n $&stop 0 5n
+tran 1n $&stop 0 20n
 let before_first = $first - 50n
 let after_first = $first + 950n
 let after_second = $first + 1950n
@@ -204,7 +220,7 @@ echo "second_step_ratio = $&second_step_ratio"
 * share of the strong step that M6 carries.
 alter @i.xbias.ig[dc] = $bias_current*$strong_factor
 let stop = $first + 1u
-tran 1n $&stop 0 5n
+tran 1n $&stop 0 20n
 let before_first = $first - 50n
 let after_first = $first + 950n
 meas tran strong_start find v(c_a0) at=$&before_first
@@ -222,8 +238,7 @@ alter @i.xbias.ig[dc] = $bias_current
 
 * The gate stays closed and no event comes. Row 0 is read 2 us and 100 us
 * after its deselection, and the offset is the reset sample less the signal
-* sample in events of the nominal step. Steps of up to 5 ns keep the idle
-* frame short to simulate.
+* sample in events of the nominal step.
 alterparam topen=1
 alterparam tclose=2
 alterparam tfirst=3
@@ -233,7 +248,7 @@ foreach frame 2u 100u
   alterparam tread=$frame_read
   reset
   let stop = $frame_read + 1u
-  tran 1n $&stop 0 5n
+  tran 1n $&stop 0 20n
   let signal_sample = $frame_read + $signal
   let reset_sample = $frame_read + $reference_sample
   meas tran frame_signal find v(c_a0) at=$&signal_sample

@@ -8,7 +8,7 @@ step bench
 * first event comes 2 us after opening. Row 0 is read again 1 us after the
 * last event. A mismatch sample counts the first two events only.
 
-.param vrow={min(vdd,3.25)}
+.include $ROOT/benches/filcount_rail.spice
 .param vsnom=0.2
 .options method=gear reltol=1e-4 num_threads=1
 
@@ -56,10 +56,9 @@ set events = "$&event_count"
 * Events at nominal M6
 * ------------------------------------------------------------------------------
 
-* Steps of up to 5 ns. Keep them no longer, because at 10 ns the trigger's
-* pulse train drops events.
+* Steps of up to 20 ns cross the exposure between events.
 let stop = read_time + 1u
-tran 1n $&stop 0 5n
+tran 1n $&stop 0 20n
 
 let before_first = $first - 50n
 let after_first = $first + 950n

@@ -308,10 +308,13 @@ gives as 0.015, 0.051, 0.051 and 0.037 LSB.
 3 Operation
 ===========
 
-Row lines and phases swing from ground to the row-driver rail,
-min(VDD, 3.25 V). The rail stays 50 mV under the 3.3 V rating of the hv
-devices, because a row line driven through 1 kΩ is kicked up to 17 mV above
-its level by the edges of its neighbours. Each pixel's exposure starts at the reset of its own read
+Row lines and phases swing from ground to the row-driver rail, whose limits
+are given in the supply table of section 4. Its top, 3.25 V, stays 50 mV
+under the 3.3 V rating of the hv devices, because a row line driven through
+1 kΩ is kicked up to 17 mV above its level by the edges of its neighbours.
+Every bench sets the rail to the top of its tolerance at the 3.63 V corners
+and to the bottom at the 2.97 V corners, and VRST's flush level to its
+minimum at the 3.63 V corners. Each pixel's exposure starts at the reset of its own read
 slot, which is taken with the row selected. Selecting a row lowers C by
 about 6.5 to 6.7 mV at tt, as M7's channel forms from C, and deselecting it gives
 that charge back, so a reset taken with the row selected leaves no offset in
@@ -335,7 +338,7 @@ One row is read and converted in 2 µs, with the timing below.
    * - 400 ns
      - PHS opens
    * - 420 to 830 ns
-     - RST pulse, VRST at 0.4 V for its first 20 ns, held until the
+     - RST pulse, VRST at the flush level for its first 20 ns, held until the
        column has settled
    * - 850 ns
      - PHR opens
@@ -379,6 +382,73 @@ The subcircuit ports are listed below in order.
    * - filcount_sar
      - clk reset_n start comparator dac_p[13:0] dac_n[13:0]
        comparator_enable done code[9:0]
+
+The column takes the supplies, rails and bias lines below from the sensor.
+Each bench drives them as the table states, at the limit named where a
+corner needs one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Nominal
+     - Range or requirement
+     - Bench model
+   * - VDD, pixels and column source
+     - 3.3 V
+     - 2.97 to 3.63 V
+     - ideal source at the corner's value
+   * - VDD_LV, comparator, CDAC drivers and logic
+     - 1.2 V
+     - 1.08 to 1.32 V
+     - ideal source at the corner's value
+   * - Row-driver rail, the high level of RS, RST, VRST, TG, TGB, PHS and PHR
+     - 3.20 V
+     - 3.15 to 3.25 V and never above VDD. At a low VDD the rail follows
+       it, at least VDD − 20 mV.
+     - 3.25 V at the 3.63 V corners, 3.20 V at 3.3 V, 2.95 V at the
+       2.97 V corners
+   * - VRST flush level, the first 20 ns of every reset
+     - 0.40 V
+     - at least 0.35 V
+     - 0.35 V at the 3.63 V corners, 0.40 V elsewhere
+   * - VG, gate of M6
+     - 15 nA a unit through a diode-connected replica of M6 with its
+       source at V_S
+     - driven from at most 10 Ω and decoupled to ground by at least
+       100 nF over a QVGA array, 1.3 pF a pixel
+     - replica, ideal buffer, 10 Ω and 100 nF scaled to the pixels placed
+   * - VQ, gate of M1
+     - 20 µA through a diode-connected replica of M1
+     - none stated
+     - replica and 1 pF
+   * - VBN and VBC, column sink and cascode
+     - 6 µA each through diode-connected replicas
+     - none stated
+     - replicas and 1 pF each
+   * - V_S
+     - 0.2 V
+     - through at most 1 kΩ
+     - 0.2 V through 1 kΩ
+   * - VCM
+     - 0.55 V
+     - through at most 100 Ω
+     - 0.55 V through 100 Ω
+   * - VREFP and VREFN
+     - 0.25 V and 0 V
+     - through at most 10 Ω
+     - ideal sources through 10 Ω
+
+The gate edges couple 15.9 fF of each tile's wiring from TG into VG, about
+51 fC an edge. VG's decoupling keeps the kick to about 10 mV, which changes
+M6's current by less than its one-sigma spread, and the 10 Ω drive brings VG
+back with a time constant of 1 µs, half the wait from the opening to the
+first event. The pixel bench prints VG's largest excursion over an opening
+and a closing (9.6 mV at tt against 833 mV with the replica alone). The
+bench places the decoupling at the pixels. In a sensor it sits behind the
+VG wiring, whose own capacitance of about 12 fF a pixel takes the first
+nanoseconds of each edge, and a VG line shielded from TG in the tile would
+need less of it.
 
 5 Results
 =========

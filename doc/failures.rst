@@ -480,3 +480,44 @@ replica's threshold shift, brought the step bench from about 102 to 13
 core-minutes, the pixel bench from 350 to 161 s and the droop bench from 251
 to 65 s at tt, with every figure within 0.5 % (runs on the strip's
 schematic).
+
+1.43 The comparator's regeneration stopped the column run
+---------------------------------------------------------
+
+Without the step guide, the count deck on the extracted strip stopped at tt
+with "timestep too small" at 56.236 µs, in the LSB decision of the 10-event
+row, 10 ns after the falling clock edge. At the last accepted point the
+latch nodes had parted to 0.73 V and 0.96 V over drains at 0.43 V and
+0.42 V, the SR latch had not moved, and Newton then failed at every step
+from 0.14 ns down to the least step of 5e-20 s, with no node or device named.
+Each suspect of the review was checked against that run. A scan of the
+extracted strip found every node on a capacitor, a MOS terminal or a MIM
+bottom plate, so no node lacks a capacitance of its own. The latch's clock
+reaches it through 1 kΩ, the gating NOR and two buffers, and its enable
+holds still through a conversion. The DAC words change 1.1 ns after each
+rising edge, 30 ns before the decision. Copies of the run with the
+integration capacitors' 55 mΩ plate resistance taken out, with their plates
+swapped, or with MOS capacitors in their place all passed that instant, but
+the MOS capacitors stopped in the same way at 20 ns steps, at 55.796 µs, so
+none of them removes the cause. The unchanged run with ngspice's KLU solver
+went through at 5 ns steps with the codes of the guided run (511, 578, 644,
+711 and 777 at tt), and so did KLU at 20 ns steps. The stop therefore lies
+in the default sparse solver's Newton steps during a slow regeneration, not
+in a node or an edge of the circuit. The count, full-well and model column
+decks now solve with KLU, without the guide, at steps of up to 20 ns. The
+noise bench keeps the default solver, because KLU breaks .noise.
+
+1.44 Long steps with a repeated trigger pulse
+---------------------------------------------
+
+With KLU at 20 ns steps, the count deck's PULSE trains dropped events again
+(558, 618, 658 and 691 in place of 578, 644, 711 and 777). Every deck with
+events now takes its triggers from one PWL pulse repeated each microsecond,
+which gives every pulse its own corners, and a behavioural source passes the
+train to a row's SPAD until half a microsecond after its last event. With
+it the count deck at 20 ns steps reads the codes of the 5 ns deck, and the
+step, pixel and droop decks at 20 ns steps read their figures at tt within
+0.01 % of the 5 ns decks, with the frame change of the zero-event offset
+moving from 0.0011 to 0.0001 event. At tt, in single runs on a shared
+machine, the step deck (no mismatch) took 46 s in place of 89 s, the pixel
+deck 134 s in place of 332 s and the droop deck 58 s in place of 119 s.

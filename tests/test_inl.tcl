@@ -114,4 +114,45 @@ test script_fails {the post script exits non-zero on a garbled log} -body {
         [string match *not\ a\ number* $message]
 } -result {1 1}
 
+# ------------------------------------------------------------------------------
+# Full well
+# ------------------------------------------------------------------------------
+
+set full_levels {40 50 60 70 80}
+
+proc full_well {name} {
+    return [inl::full_well $::full_levels [inl::read_log [case $name] $::full_levels]]
+}
+
+# 7.5 codes an event through 812 at 40 events reaches 1023 at 68.13 events;
+# the two clipped rows stay out of the line.
+test full_well_clipped {line through the three rows below full scale} -match near -body {
+    set result [full_well fullwell_clipped.log]
+    list [dict get $result full_well_events] [dict get $result codes_per_event] \
+        [dict get $result levels_below]
+} -result {68.1333 7.5 3}
+
+# 5 codes an event through 662 at 40 events reaches 1023 at 112.2 events.
+test full_well_beyond {no row clipped, the line runs past the last row} -match near -body {
+    set result [full_well fullwell_below.log]
+    list [dict get $result full_well_events] [dict get $result codes_per_event]
+} -result {112.2 5.0}
+
+test full_well_two_rows {two rows below full scale are too few} -body {
+    full_well fullwell_two_below.log
+} -returnCodes error -match glob -result {*2 levels below full scale*}
+
+test full_well_garbled {a garbled code is an error} -body {
+    full_well fullwell_garbled.log
+} -returnCodes error -match glob -result {*not a number*}
+
+test full_well_script {the post script prints the full well} -body {
+    exec tclsh $script --full-well [case fullwell_clipped.log]
+} -result "codes_per_event = 7.5000\ninl_events = 0.0000\nfull_well_events = 68.13\nlevels_below_full_scale = 3"
+
+test full_well_script_fails {the post script exits non-zero on too few rows} -body {
+    list [catch {exec tclsh $script --full-well [case fullwell_two_below.log]} message] \
+        [string match *full\ scale* $message]
+} -result {1 1}
+
 cleanupTests

@@ -182,7 +182,7 @@ proc block_form {} {
 .csparam half={vdd_lv/2}
 .csparam drain_level={0.95*vdd_lv}
 .csparam output_level={0.9*vdd_lv}
-.param vrow={min(vdd,3.25)}
+.include \$ROOT/benches/filcount_rail.spice
 * Column step for 0.2 mV at the hold nodes, with g near 0.32
 .param vstep=0.625m
 * VREFP step for 0.2 mV at the hold nodes
@@ -314,7 +314,7 @@ proc readout_form {} {
 .csparam half={vdd_lv/2}
 .csparam drain_level={0.95*vdd_lv}
 .csparam output_level={0.9*vdd_lv}
-.param vrow={min(vdd,3.25)}
+.include \$ROOT/benches/filcount_rail.spice
 * Column step for 0.2 mV at the hold nodes, with g near 0.32, up in the
 * first run and down in the second
 .param vstep=0.625m

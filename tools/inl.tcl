@@ -107,3 +107,29 @@ proc inl::read_log {path levels} {
     }
     return $codes
 }
+
+# ------------------------------------------------------------------------------
+# Full well from the rows below full scale
+# ------------------------------------------------------------------------------
+
+# A row that reads the top code has clipped, so the line through the rows
+# below it, which must number at least three, gives the events at which the
+# code reaches full scale. Gain and INL are those of the same rows.
+proc inl::full_well {events codes {full_scale 1023}} {
+    set below_events {}
+    set below_codes {}
+    foreach x $events y $codes {
+        if {$y < $full_scale} {
+            lappend below_events $x
+            lappend below_codes $y
+        }
+    }
+    if {[llength $below_events] < 3} {
+        error "inl: [llength $below_events] levels below full scale, at least 3 are needed"
+    }
+    set figures [inl::measure $below_events $below_codes]
+    lassign [inl::fit $below_events $below_codes] slope offset
+    dict set figures full_well_events [expr {($full_scale - $offset) / $slope}]
+    dict set figures levels_below [llength $below_events]
+    return $figures
+}
