@@ -410,7 +410,8 @@ corner needs one.
        2.97 V corners
    * - VRST flush level, the first 20 ns of every reset
      - 0.40 V
-     - at least 0.35 V
+     - at least 0.35 V, because C sits at the flush level under M7's drain
+       at VDD, which gives M7 3.28 V from gate to drain at 3.63 V
      - 0.35 V at the 3.63 V corners, 0.40 V elsewhere
    * - VG, gate of M6
      - 15 nA a unit through a diode-connected replica of M6 with its
@@ -674,13 +675,25 @@ on the separately drawn blocks, with 0.004 event of margin.
 
 The hv stress figure takes each hv device of pixel a0 in the 40-event tile,
 of the column source, of both sampler clamps and of both LSB-side clamps over
-the whole count run. M4 is the worst at every corner, when RST is kicked
-17 mV above the row-driver rail as VRST rises at the end of the flush with
-M4 on. At the ss corners the rail is the 2.97 V supply and M4 sees 2.985 V.
+the whole count run. At tt, ss_cold and ss_hot M4 is the worst, when RST is
+kicked 17 mV above the row-driver rail as VRST rises at the end of the flush
+with M4 on (3.217 V at tt, 2.965 V at the ss corners with the rail at
+2.95 V). At ff_hot M7 is the worst at 3.280 V, from its gate on C at the
+0.35 V flush minimum to its drain on the 3.63 V supply, and M4 follows at
+3.267 V.
 
-In the second run the count bench on the extracted strip took about 20
-minutes a corner of wall time, each on one core beside the other benches,
-and the whole CI run took 26 minutes 27 seconds on 8 cores.
+The count deck solves with KLU and steps up to 20 ns between events (design
+failures 1.43 and 1.44).
+
+The full-well run (``make fullwell``, outside CI) counts 40, 50, 60, 70 and
+80 events through the same column. At tt the codes read 776, 841, 907, 972
+and 1023, and the line through the four rows below full scale (6.54 codes an
+event, INL 0.046 event) reaches 1023 at 77.8 events. At ss_cold the codes
+read 729 to 943 at 5.35 codes an event (INL 0.056 event), so the code stays
+below full scale at 80 events, and the same line reaches it at 94.9 events.
+The column at the 80-event signal sample sits at 0.397 V at ss_cold, still
+above the column source's compliance (0.256 V at worst). Both runs went
+through, each in about 16 minutes on one core beside other runs.
 
 The code against events at each corner is plotted below with each corner's
 least-squares line, from the count bench of the CI run of d1a3e80, on the

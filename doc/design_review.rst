@@ -339,3 +339,63 @@ of 9bf2e83 on a clean clone, on the extracted strip and tile.
        cores, above the 140 core-minutes aimed at; the count bench (about
        20 minutes a corner) and the model bench (about 9) are the largest
        parts
+
+6 Repairs of the column
+=======================
+
+The same review of the drawn readout found three faults of the column
+beside the strip's. Their repairs are listed below. The figures come from
+single runs of ``signoff sim signoff/filcount.toml`` at each corner on the
+extracted strip and tile, and from ``make fullwell``, at commit 2cf1ac3
+with its comments since changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 26
+     - The hv stress row rested on a row-driver rail with no tolerance. Every
+       bench set the rail to min(VDD, 3.25 V), and the worst figure, M4 at
+       ff_hot, was 3.267 V, with nothing left for the regulator or the row
+       drivers.
+     - moderate
+     - The supply table gives the rail as 3.20 V within 0.05 V, never above
+       VDD and at least VDD − 20 mV in dropout, and VRST's flush level as
+       0.40 V and at least 0.35 V. ``benches/filcount_rail.spice`` sets the
+       rail to 3.25 V and the flush level to 0.35 V at the 3.63 V corners
+       and the rail to 2.95 V at the 2.97 V corners.
+     - count bench: hv stress 3.280 V at ff_hot (M7, gate to drain, with C
+       at the flush minimum), 2.965 V at ss_cold and ss_hot; every pixel
+       and count row met at the rail's bottom
+   * - 27
+     - The column run to 80 events stopped with "timestep too small" during
+       a comparator decision, and the model's column deck needed a 1.5 ns
+       step. The stop held only for the step patterns tried.
+     - moderate
+     - The three suspects were each checked against a stopped run and
+       none holds: every node of the extracted strip has a capacitance of
+       its own, the latch's clock arrives through its buffers, and the DAC
+       words change 30 ns before the decision. The stop lies in the default
+       sparse solver, whose Newton steps failed at every step size during a
+       slow regeneration, and the count, full-well and model column decks
+       now solve with KLU at steps of up to 20 ns. A full-well bench runs
+       the column from 40 to 80 events outside CI.
+     - ``make fullwell``: full scale at 77.8 events at tt (codes 776 to
+       1023), 94.9 events at ss_cold by the line through 729 to 943; the
+       count bench at every corner without a step guide
+   * - 28
+     - M6's bias line VG was kicked by the gate edges, from 0.82 V to
+       1.40 V at each opening and to about 0 V at each closing at tt,
+       because the replica drove it from about 200 kΩ with no decoupling.
+     - moderate
+     - VG's requirement enters the datasheet: driven from at most 10 Ω and
+       decoupled to ground by at least 100 nF over a QVGA array, 1.3 pF a
+       pixel. The bias model buffers the replica and places that drive and
+       capacitor, scaled to the pixels a deck places.
+     - pixel bench: VG's excursion 9.6 mV at tt (833 mV before), first and
+       second event 0.989 to 0.991 of the mean step at every corner

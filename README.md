@@ -92,7 +92,7 @@ make test
 
 `make model`, `make logic` and `make flow` run the column model bench at the typical corner, the SAR logic bench and the OpenROAD flow of the SAR control. `make plots` draws the datasheet's curves from the last `signoff run` into `doc/`, with matplotlib installed into `build/venv` from PyPI.
 
-`make crossed` runs each block's short bench once at eight crossed corners of supply, temperature, process and passives, outside CI, in about 50 minutes on 8 cores, and writes its table to `build/crossed/table.rst`.
+`make crossed` runs each block's short bench once at eight crossed corners of supply, temperature, process and passives, outside CI, and writes its table to `build/crossed/table.rst`. `make fullwell` runs the whole column from 40 to 80 events at tt and ss_cold, outside CI, and prints the events at which the code reaches full scale; each run takes about 16 minutes of one core.
 
 ## Files
 
@@ -101,7 +101,7 @@ The folders of the project are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pixel, tile, column sink, CDS sampler side, CDAC side, comparator and the readout strip that places them |
-| benches/ | ngspice decks (count, step, pixel, droop, noise, discharge, hold, the strip's cdac and comparator decks, and the block decks colsource, cds, cdac and comparator), the Tcl command benches (model, dnl, logic, flow), the tile fixture, the SPAD model, the bias lines, the unselected-row and neighbouring-column loads and the d_cosim wrapper |
+| benches/ | ngspice decks (count, full well, step, pixel, droop, noise, discharge, hold, the strip's cdac and comparator decks, and the block decks colsource, cds, cdac and comparator), the Tcl command benches (model, dnl, logic, flow), the five-row frame of the count and full-well decks, the tile fixture, the row rail, the SPAD model, the bias lines, the unselected-row and neighbouring-column loads and the d_cosim wrapper |
 | rtl/ | the SAR control and its self-checking testbench |
 | model/ | the real-number column model, its converter and their Icarus benches |
 | flow/ | the OpenROAD flow settings, constraints and script of the SAR control |
@@ -109,5 +109,5 @@ The folders of the project are listed below.
 | tools/ | Tcl measurement code, the capacitor reader of the model bench, the strip's wiring reader, the generators of the CDAC netlist and of the cdac and comparator decks, the crossed-corner runner and the datasheet's plot script |
 | tests/ | tests of the measurement code and the cosimulation with their cases, and the planted faults |
 | signoff/ | the configurations of the column, of the strip and of each drawn block, the copies of the locked limits and the pending list |
-| corners/ | the crossed-corner configuration, which CI does not run |
+| corners/ | the crossed-corner and full-well configurations, which CI does not run |
 | doc/ | datasheet, design review and design failures |
