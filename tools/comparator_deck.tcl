@@ -238,10 +238,10 @@ XLOADN outn 0 cparasitic c=5f
     puts $noise_copy
     puts ".save v(hold_p) v(hold_n) v(clk) v(outp) v(outn) v(xcomp.left) v(xcomp.left_drain) i(VDDC) v(noise_out)
 .control
-* Points come every 0.05 ns and steps are at most 0.2 ns. The earlier
-* comparator stopped at a clock edge with a 0.1 ns step, and the present one
-* decides within 0.2 ns of a 0.05 ns run at every corner.
-tran 0.05n ${stop}n 0 0.2n
+* Points come every 0.05 ns and steps are at most 1 ns. The decisions, the
+* offset and the noise read as with 0.2 ns steps, but the decision time reads
+* up to 1.4 ns early, so only the strip's deck, at 0.2 ns, times a decision.
+tran 0.05n ${stop}n 0 1n
 let vdiff = v(hold_p) - v(hold_n)
 * Sampled differences
 meas tran vpos find vdiff at=900n
@@ -381,7 +381,8 @@ XLOADN outn 0 cparasitic c=5f
     puts $noise_copy
     puts ".save v(xreadout.hold_p) v(xreadout.hold_n) v(clk) v(outp) v(outn) v(xreadout.xcomp.left) v(xreadout.xcomp.left_drain) i(VDDL) v(noise_out)
 .control
-* Points come every 0.05 ns and steps are at most 0.2 ns, as in the block deck.
+* Points come every 0.05 ns and steps are at most 0.2 ns, so that the
+* decision time holds within 0.2 ns of a 0.05 ns run.
 * Positive row
 tran 0.05n ${release_stop}n 0 0.2n
 let vdiff = v(xreadout.hold_p) - v(xreadout.hold_n)
