@@ -521,3 +521,14 @@ step, pixel and droop decks at 20 ns steps read their figures at tt within
 moving from 0.0011 to 0.0001 event. At tt, in single runs on a shared
 machine, the step deck (no mismatch) took 46 s in place of 89 s, the pixel
 deck 134 s in place of 332 s and the droop deck 58 s in place of 119 s.
+
+1.45 Longer steps misread a comparator decision
+-----------------------------------------------
+
+To shorten CI, the comparator's block deck was tried with steps of up to
+1 ns in place of 0.2 ns. At tt and ss_hot its decisions, offset and noise
+read as before and its decision time read 0.9 and 1.4 ns early, but in CI at
+ff_hot one of the six decisions at ±0.2 mV read wrong, which failed
+comparator_sign and left the crossed fault nothing to catch. The deck went
+back to 0.2 ns steps. The CDAC decks, which read settled levels only, step
+up to 5 ns and read their major steps within 1e-4 LSB of the 0.5 ns decks.

@@ -238,10 +238,11 @@ XLOADN outn 0 cparasitic c=5f
     puts $noise_copy
     puts ".save v(hold_p) v(hold_n) v(clk) v(outp) v(outn) v(xcomp.left) v(xcomp.left_drain) i(VDDC) v(noise_out)
 .control
-* Points come every 0.05 ns and steps are at most 1 ns. The decisions, the
-* offset and the noise read as with 0.2 ns steps, but the decision time reads
-* up to 1.4 ns early, so only the strip's deck, at 0.2 ns, times a decision.
-tran 0.05n ${stop}n 0 1n
+* Points come every 0.05 ns and steps are at most 0.2 ns. The earlier
+* comparator stopped at a clock edge with a 0.1 ns step, and the present one
+* decides within 0.2 ns of a 0.05 ns run at every corner. At 1 ns steps it
+* read one decision of six wrong at ff_hot.
+tran 0.05n ${stop}n 0 0.2n
 let vdiff = v(hold_p) - v(hold_n)
 * Sampled differences
 meas tran vpos find vdiff at=900n
