@@ -5,6 +5,11 @@
 * tclose, tfirst and nevents. Row 0 is selected in two read slots, at tslot
 * and at tread, and pixel a0 counts nevents events 1 us apart from tfirst.
 
+* KLU solves the strip's large matrix about a tenth faster than the default
+* solver, with the same figures. No deck that includes the fixture runs .noise,
+* which KLU cannot.
+.options klu
+
 .include $ROOT/benches/filcount_spad.spice
 .include $ROOT/benches/filcount_bias.spice
 .include $ROOT/benches/filcount_rowload.spice
