@@ -458,8 +458,9 @@ The figures below come from two CI runs of ``signoff run
 signoff/filcount.toml`` on a clean clone. The first, of the landed commit
 3762b65, simulates the pixel tile as extracted from its layout and the column
 source, sampler, CDAC and comparator from their schematics with estimated
-loads. The second, of commit 9bf2e83, simulates the tile and the readout strip
-as extracted from their layouts, and its run notes no schematic simulation
+loads. The second, of commit 7348d33, simulates the tile and the readout
+strip as extracted from their layouts, with the row-driver rail at the ends
+of its tolerance and VG decoupled, and its run notes no schematic simulation
 of any listed cell.
 Both run the column model in Icarus with parameters from its own block runs
 at each corner. The table gives each row with its limit and, for each run,
@@ -476,7 +477,7 @@ transistors.
      - Schematic readout, CI run of 3762b65
      -
      -
-     - Extracted strip, CI run of 9bf2e83
+     - Extracted strip, CI run of 7348d33
      -
      -
    * -
@@ -493,16 +494,16 @@ transistors.
      - 6.63
      - 7.97 (ff_hot)
      - 5.45 (ss_cold)
-     - 6.65
+     - 6.63
      - 8.00 (ff_hot)
    * - Counting INL at 0 to 40 events (event)
      - ≤ 0.25 at tt, ≤ 0.35
      - 0.050 (ff_hot)
      - 0.060
      - 0.074 (ss_cold)
-     - 0.000 (ff_hot)
-     - 0.045
-     - 0.110 (ss_cold)
+     - 0.000 (ss_hot, ff_hot)
+     - 0.060
+     - 0.060 (tt)
    * - Row read and converted (µs)
      - ≤ 2
      - 1.559
@@ -524,8 +525,8 @@ transistors.
      - 6.87 (ss_cold)
      - 8.31
      - 9.99 (ff_hot)
-     - 7.00 (ss_cold)
-     - 8.45
+     - 6.99 (ss_cold)
+     - 8.43
      - 10.16 (ff_hot)
    * - Step spread σ/mean, 30 samples at tt
      - ≤ 4 %
@@ -540,9 +541,9 @@ transistors.
      - 0.068 (ff_hot)
      - 0.073
      - 0.092 (ss_hot)
-     - 0.066 (ff_hot)
-     - 0.071
-     - 0.088 (ss_hot)
+     - 0.065 (ff_hot)
+     - 0.072
+     - 0.089 (ss_hot)
    * - Droop over a 20 µs hold at 70 °C (event), stretch
      - ≤ 0.2
      - 0.035 (ff_hot)
@@ -550,7 +551,7 @@ transistors.
      - 0.039 (ss_hot)
      - 0.124 (ff_hot)
      -
-     - 0.133 (ss_hot)
+     - 0.132 (ss_hot)
    * - ADC DNL with CDAC mismatch, 20 samples at tt (LSB)
      - ≤ 0.5
      - 0.106
@@ -558,15 +559,15 @@ transistors.
      - 0.325
      - 0.121
      -
-     - 0.420
+     - 0.422
    * - Model code at 20 events against the transistors
      - ≤ 3 %
      - 0.0 % (ss_hot)
      - 0.75 %
      - 0.92 % (ss_cold)
-     - 0.0 % (ss_cold)
+     - 0.63 % (ff_hot)
      - 0.75 %
-     - 0.89 % (ss_hot)
+     - 0.92 % (ss_cold)
    * - Resolved Poisson peaks at a mean of 5 events
      - ≥ 11
      - 11
@@ -611,23 +612,23 @@ extracted strip, with the worst value and its corner.
      - Where
    * - Zero-event offset of the CDS difference on C
      - ≤ 0.25 event
-     - 0.015 event
-     - ss_cold
+     - 0.025 event
+     - ss_hot
    * - Reset level after 40 events against 0 events
      - ≤ 0.05 event
-     - 0.046 event
+     - 0.048 event
      - ss_hot
    * - Change of the zero-event offset between a 2 µs and a 100 µs frame
      - ≤ 0.05 event
-     - 0.001 event
-     - tt
+     - 0.003 event
+     - ff_hot
    * - First event 2 µs after opening, M6 4.5σ weak, share of the mean step
      - ≥ 0.97
      - 0.989
      - ss_hot
    * - Second event 1 µs later, M6 4.5σ weak
      - ≥ 0.97
-     - 0.991
+     - 0.990
      - ss_hot
    * - M6's charge during the anode dwell at 4.5σ strong, share of the step
      - ≤ 5 %
@@ -643,7 +644,7 @@ extracted strip, with the worst value and its corner.
      - ss_cold
    * - Largest \|V_GS\|, \|V_GD\| or \|V_GB\| of any hv device
      - ≤ 3.3 V
-     - 3.267 V (M4)
+     - 3.280 V (M7)
      - ff_hot
    * - Comparator clock edge to decision at 0.2 mV, in the strip
      - ≤ 25 ns
@@ -670,8 +671,10 @@ extracted strip, with the worst value and its corner.
      - 0.036 fF
      - every corner
 
-The reset level after 40 events now reads 0.046 event at ss_hot against 0.042
-on the separately drawn blocks, with 0.004 event of margin.
+The reset level after 40 events reads 0.048 event at ss_hot, with 0.002 event
+of margin, and 0.049 event at the ff_wcs_hot crossing. It moved by up to
+0.005 event between runs with 5 ns and 20 ns steps, so that margin is of the
+order of the simulation's own spread.
 
 The hv stress figure takes each hv device of pixel a0 in the 40-event tile,
 of the column source, of both sampler clamps and of both LSB-side clamps over
@@ -939,12 +942,12 @@ from the flow's one typical RC rule file at both corners.
 =================
 
 Each block's short bench ran once at eight crossings of the specification's
-ranges, outside CI, through ``make crossed``, on the design as it stood with
-the extracted tile, the schematic readout, M3's drain on VDD and the
-row-driver rail at min(VDD, 3.3 V). ``make crossed`` has not been run on the
-drawn readout, so the tables below are those of the earlier design. The
-crossings are given below. The low supply is
-2.97 V and 1.08 V, the high supply 3.63 V and 1.32 V.
+ranges through ``make crossed``, outside CI, at commit 2cf1ac3, on the
+extracted readout strip and tile, with the row-driver rail and the flush
+level at the ends of their tolerances and VG decoupled. The run took 27.8
+minutes of wall time, four runs at a time on 8 cores. The crossings are
+given below. The low supply is 2.97 V and 1.08 V, the high supply 3.63 V
+and 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -996,8 +999,10 @@ crossings are given below. The low supply is
      - typical
 
 The main figures at each crossing are given below. Every row that the step,
-droop, noise, cdac and comparator benches serve was met at every crossing,
-and so was every count row at the three high-supply crossings.
+pixel, droop, noise, cdac and comparator benches serve was met at every
+crossing, and so was every count row at the three high-supply crossings. No
+crossing missed a figure. The comparator's decision is that of the strip's
+deck, and the CDAC's major step that of the strip's cdac deck.
 
 .. list-table::
    :header-rows: 1
@@ -1010,69 +1015,64 @@ and so was every count row at the three high-supply crossings.
      - CDAC major step (LSB)
      - Droop (event)
    * - ff_low_hot
-     - 9.87
-     - 0.993
-     - 0.071
-     - 8.3
-     - 0.0074
-     - 0.032
-   * - ss_high_cold
-     - 6.95
-     - 0.994
-     - 0.078
-     - 12.3
-     - 0.0080
-     - 0.043
-   * - ff_wcs_hot
-     - 8.25
+     - 10.04
      - 0.992
-     - 0.078
-     - 8.3
-     - 0.0084
-     - 0.036
-   * - ss_bcs_cold
-     - 8.31
-     - 0.994
-     - 0.071
-     - 13.3
-     - 0.0069
+     - 0.068
+     - 9.1
      - 0.038
-   * - tt_low
-     - 8.21
-     - 0.993
+     - 0.113
+   * - ss_high_cold
+     - 7.07
+     - 0.992
      - 0.076
-     - 11.3
-     - 0.0077
-     - 0.037
-   * - tt_high
-     - 8.31
-     - 0.993
-     - 0.073
-     - 9.3
-     - 0.0077
-     - 0.041
-   * - sf_cold
-     - 7.89
-     - 0.994
-     - 0.071
-     - 10.3
-     - 0.0076
-     - 0.041
-   * - fs_hot
-     - 8.75
-     - 0.993
+     - 12.8
+     - 0.051
+     - 0.147
+   * - ff_wcs_hot
+     - 8.39
+     - 0.991
      - 0.075
+     - 9.0
+     - 0.052
+     - 0.124
+   * - ss_bcs_cold
+     - 8.47
+     - 0.993
+     - 0.069
+     - 14.0
+     - 0.039
+     - 0.134
+   * - tt_low
+     - 8.35
+     - 0.992
+     - 0.074
+     - 12.1
+     - 0.014
+     - 0.125
+   * - tt_high
+     - 8.45
+     - 0.992
+     - 0.071
      - 9.9
-     - 0.0078
-     - 0.038
+     - 0.015
+     - 0.137
+   * - sf_cold
+     - 8.01
+     - 0.993
+     - 0.070
+     - 11.1
+     - 0.015
+     - 0.140
+   * - fs_hot
+     - 8.89
+     - 0.991
+     - 0.073
+     - 10.6
+     - 0.015
+     - 0.128
 
 The count bench ran at the three crossings with the 3.63 V supply, where the
-largest hv gate-source voltage had not been measured before. That figure
-read only \|V_GS\| and left M3's 3.63 V between gate and drain out, which the
-hv stress row of section 5 now covers. It ran there
-again after the logic's input bridges changed to 1 ns
-(``signoff sim corners/crossed.toml count``) and gave the same figures, which
-are given below.
+hv devices see the most. Its figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1081,34 +1081,35 @@ are given below.
      - LSB per event
      - INL (event)
      - Reset level difference (event)
-     - Largest hv gate-source voltage
+     - Zero-event offset (event)
+     - Largest hv gate voltage to any terminal
      - Power
    * - ss_high_cold
-     - 5.56
+     - 5.58
      - 0.072
-     - 0.029
-     - 3.10 V
-     - 25.4 µW
+     - 0.036
+     - 0.012
+     - 3.280 V (M7)
+     - 25.8 µW
    * - ff_wcs_hot
-     - 6.60
-     - 0.000
-     - 0.042
-     - 3.10 V
-     - 26.4 µW
+     - 6.65
+     - 0.090
+     - 0.049
+     - 0.021
+     - 3.280 V (M7)
+     - 26.9 µW
    * - tt_high
-     - 6.63
-     - 0.060
-     - 0.034
-     - 3.10 V
-     - 25.5 µW
+     - 6.65
+     - 0.045
+     - 0.042
+     - 0.013
+     - 3.280 V (M7)
+     - 26.0 µW
 
-No crossing stopped a block or missed a row, so none became a row of its own.
-
-The comparator decisions in the crossing table come from the deck with
-0.05 ns steps, which the present deck with 0.2 ns steps meets within 0.2 ns at
-the four corners. The second-event ratios come from the step bench as it
-stood at the sweep, whose margin sections the pixel bench now holds
-unchanged.
+The reset level difference at ff_wcs_hot, 0.049 event, is the closest figure
+to its limit of 0.05 event over the corners and crossings. At every
+high-supply crossing M7 sees 3.280 V from its gate, on C at the 0.35 V flush
+minimum, to its drain on 3.63 V.
 
 10 Stability and start-up
 =========================

@@ -334,20 +334,22 @@ of 9bf2e83 on a clean clone, on the extracted strip and tile.
        the cdac bench, and the count deck saves fewer nodes. No row, locked
        sample count, corner or fault was dropped. The count deck's step
        guide was found to set no corner, and steps the deck does not need
-       are left to the search for the comparator's stiff point.
-     - 191 core-minutes and 26 minutes 27 seconds of wall time for ``.ci/run`` on 8
-       cores, above the 140 core-minutes aimed at; the count bench (about
-       20 minutes a corner) and the model bench (about 9) are the largest
-       parts
+       are left to the search for the comparator's stiff point. The
+       column decks then took KLU, without the guide, and a repeated trigger
+       pulse that lets them and the fixture decks step up to 20 ns, the fixture
+       decks took KLU too, the CDAC decks step up to 5 ns, and CI runs the
+       block configurations one after another beside the column's.
+     - 131 core-minutes and 18 minutes 6 seconds of wall time for ``.ci/run`` of 7348d33 on
+       8 cores, against 191 before; the count bench (about 12 core-minutes
+       a corner) and the model bench (about 6) are the largest parts
 
 6 Repairs of the column
 =======================
 
 The same review of the drawn readout found three faults of the column
 beside the strip's. Their repairs are listed below. The figures come from
-single runs of ``signoff sim signoff/filcount.toml`` at each corner on the
-extracted strip and tile, and from ``make fullwell``, at commit 2cf1ac3
-with its comments since changed.
+the CI run of 7348d33 on a clean clone, on the extracted strip and tile, and
+from ``make fullwell`` at commit 2cf1ac3.
 
 .. list-table::
    :header-rows: 1
@@ -398,4 +400,4 @@ with its comments since changed.
        pixel. The bias model buffers the replica and places that drive and
        capacitor, scaled to the pixels a deck places.
      - pixel bench: VG's excursion 9.6 mV at tt (833 mV before), first and
-       second event 0.989 to 0.991 of the mean step at every corner
+       second event 0.989 to 0.992 of the mean step at every corner

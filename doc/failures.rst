@@ -511,8 +511,9 @@ noise bench keeps the default solver, because KLU breaks .noise.
 ---------------------------------------------
 
 With KLU at 20 ns steps, the count deck's PULSE trains dropped events again
-(558, 618, 658 and 691 in place of 578, 644, 711 and 777). Every deck with
-events now takes its triggers from one PWL pulse repeated each microsecond,
+(558, 618, 658 and 691 in place of 578, 644, 711 and 777). The count,
+full-well and model decks and the tile fixture now take their triggers from
+one PWL pulse repeated each microsecond,
 which gives every pulse its own corners, and a behavioural source passes the
 train to a row's SPAD until half a microsecond after its last event. With
 it the count deck at 20 ns steps reads the codes of the 5 ns deck, and the

@@ -20,36 +20,38 @@ The readout is drawn as one strip, 26 µm wide, twice the pixel pitch, with its 
    VSS VDD_LV VREFP VREFN VCM and each side's clamp run the strip on Metal4
 ```
 
+The sensor supplies the row-driver rail at 3.20 V within 0.05 V and never above VDD, and drives M6's bias line VG from at most 10 Ω with at least 100 nF to ground over a QVGA array. The datasheet's supply table gives every supply and bias line with its limits.
+
 ## Results
 
-The table gives every row of the specification with its least, typical (tt) and greatest figure over the corners tt, ss_cold, ss_hot and ff_hot, from two CI runs of `signoff run signoff/filcount.toml` on a clean clone. The schematic-readout columns come from the landed commit 3762b65, which simulated the pixel tile as extracted from its layout and the column source, sampler, CDAC and comparator from their schematics. The extracted-strip columns come from commit 9bf2e83, which simulates the tile and the readout strip as extracted from their drawn layouts, with no schematic simulation of any listed cell, and ended with SIGNOFF PASS and nothing pending. Both run the real-number column model in Icarus with parameters from its own block runs.
+The table gives every row of the specification with its least, typical (tt) and greatest figure over the corners tt, ss_cold, ss_hot and ff_hot, from two CI runs of `signoff run signoff/filcount.toml` on a clean clone. The schematic-readout columns come from the landed commit 3762b65, which simulated the pixel tile as extracted from its layout and the column source, sampler, CDAC and comparator from their schematics. The extracted-strip columns come from commit 7348d33, which simulates the tile and the readout strip as extracted from their drawn layouts, with no schematic simulation of any listed cell, with the row-driver rail at the ends of its tolerance and VG decoupled as the supply table requires, and ended with SIGNOFF PASS and nothing pending. Both run the real-number column model in Icarus with parameters from its own block runs.
 
-| Row | Limit | Schematic readout, 3762b65: least / typical / greatest | Extracted strip, 9bf2e83: least / typical / greatest | Bench | Source |
+| Row | Limit | Schematic readout, 3762b65: least / typical / greatest | Extracted strip, 7348d33: least / typical / greatest | Bench | Source |
 |---|---|---|---|---|---|
-| Whole column resolves events | ≥ 3 LSB/event | 5.43 (ss_cold) / 6.63 / 7.97 (ff_hot) | 5.45 (ss_cold) / 6.65 / 8.00 (ff_hot) | count | extracted tile, readout as each column head says |
-| Counting INL at 0 to 40 events | ≤ 0.25 event at tt, ≤ 0.35 | 0.050 / 0.060 / 0.074 (ss_cold) | 0.000 (ff_hot) / 0.045 / 0.110 (ss_cold) | count | extracted tile, readout as each column head says |
+| Whole column resolves events | ≥ 3 LSB/event | 5.43 (ss_cold) / 6.63 / 7.97 (ff_hot) | 5.45 (ss_cold) / 6.63 / 8.00 (ff_hot) | count | extracted tile, readout as each column head says |
+| Counting INL at 0 to 40 events | ≤ 0.25 event at tt, ≤ 0.35 | 0.050 / 0.060 / 0.074 (ss_cold) | 0.000 (ss_hot, ff_hot) / 0.060 / 0.060 (tt) | count | extracted tile, readout as each column head says |
 | Row read and converted | ≤ 2 µs | 1.559 µs at every corner | 1.559 µs at every corner | count | extracted tile, readout as each column head says |
 | Analogue column power, SAR logic excluded | ≤ 50 µW at tt | 22.8 µW | 23.2 µW | count | extracted tile, readout as each column head says |
-| Counter step at nominal V_S | 6 to 12 mV | 6.87 (ss_cold) / 8.31 / 9.99 (ff_hot) mV | 7.00 (ss_cold) / 8.45 / 10.16 (ff_hot) mV | step | extracted tile |
+| Counter step at nominal V_S | 6 to 12 mV | 6.87 (ss_cold) / 8.31 / 9.99 (ff_hot) mV | 6.99 (ss_cold) / 8.43 / 10.16 (ff_hot) mV | step | extracted tile |
 | Step spread from device mismatch | ≤ 4 % | 1.69 % (30 samples at tt) | 1.56 % (30 samples at tt, two events a sample) | step | extracted tile |
-| Read noise estimate | ≤ 0.15 event rms, stretch ≤ 0.10 | 0.068 / 0.073 / 0.092 (ss_hot) | 0.066 (ff_hot) / 0.071 / 0.088 (ss_hot) | noise | extracted tile, readout as each column head says, estimate |
-| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.035 / 0.039 (ss_hot) | 0.124 (ff_hot) / 0.133 (ss_hot), with the gate's closing edge | droop | extracted tile |
-| ADC DNL with CDAC mismatch | within ±0.5 LSB | 0.106 to 0.325 LSB (20 samples at tt) | 0.121 to 0.420 LSB (20 samples at tt) | dnl | model with each sample's CDAC from the strip |
-| Model code at 20 events against the transistors | ≤ 3 % | 0.0 / 0.75 / 0.92 % (ss_cold) | 0.0 (ss_cold) / 0.75 / 0.89 % (ss_hot) | model | model against the transistor column, readout as each column head says |
+| Read noise estimate | ≤ 0.15 event rms, stretch ≤ 0.10 | 0.068 / 0.073 / 0.092 (ss_hot) | 0.065 (ff_hot) / 0.072 / 0.089 (ss_hot) | noise | extracted tile, readout as each column head says, estimate |
+| Counter droop over 20 µs at 70 °C, stretch | ≤ 0.2 event | 0.035 / 0.039 (ss_hot) | 0.124 (ff_hot) / 0.132 (ss_hot), with the gate's closing edge | droop | extracted tile |
+| ADC DNL with CDAC mismatch | within ±0.5 LSB | 0.106 to 0.325 LSB (20 samples at tt) | 0.121 to 0.422 LSB (20 samples at tt) | dnl | model with each sample's CDAC from the strip |
+| Model code at 20 events against the transistors | ≤ 3 % | 0.0 / 0.75 / 0.92 % (ss_cold) | 0.63 (ff_hot) / 0.75 / 0.92 % (ss_cold) | model | model against the transistor column, readout as each column head says |
 | Resolved Poisson peaks at a mean of 5 events | ≥ 11 | 11 at every corner | 11 at every corner | model | model |
 | SAR logic bench failures and unknown outputs | 0 | 0 and 0 of 5392 checks | 0 and 0 of 5392 checks | logic | RTL with the model's converter |
 | SAR flow violations and slack | 0, ≥ 0 ns | 0, setup 5.59 ns, hold 0.180 ns | 0, setup 5.59 ns, hold 0.180 ns | flow | stock OpenROAD flow |
 
-The same run of 9bf2e83 judges the rows of the project's own below, with the worst figure and its corner.
+The same run of 7348d33 judges the rows of the project's own below, with the worst figure and its corner.
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
-| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.015 event | ss_cold | count |
-| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.046 event | ss_hot | count |
-| Largest \|V_GS\|, \|V_GD\| or \|V_GB\| of any hv device of pixel and readout | ≤ 3.3 V | 3.267 V (M4) | ff_hot | count |
-| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.001 event | tt | pixel |
+| Zero-event offset of the CDS difference on C | ≤ 0.25 event | 0.025 event | ss_hot | count |
+| Reset level after 40 events against 0 events | ≤ 0.05 event | 0.048 event | ss_hot | count |
+| Largest \|V_GS\|, \|V_GD\| or \|V_GB\| of any hv device of pixel and readout | ≤ 3.3 V | 3.280 V (M7) | ff_hot | count |
+| Change of the zero-event offset between a 2 µs and a 100 µs frame | ≤ 0.05 event | 0.003 event | ff_hot | pixel |
 | First event 2 µs after the gate opens, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.989 | ss_hot | pixel |
-| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.991 | ss_hot | pixel |
+| Second event 1 µs later, M6 4.5σ weak, share of the mean step | ≥ 0.97 | 0.990 | ss_hot | pixel |
 | M6's charge during the anode dwell at 4.5σ strong, share of the step | ≤ 5 % | 3.6 % | ss_hot | pixel |
 | Spread σ of ln I of M6 against its replica, 30 samples | ≤ 0.30 | 0.282 (0.237 at tt) | ss_cold | discharge |
 | Spread of C_P over the four pixels, (max − min)/mean | ≤ 3 % | 0.17 % | ss_cold | pixel |
@@ -63,14 +65,14 @@ Each drawn block, and the strip that places them, passes its own configuration w
 
 | Configuration | Block, width × height | Row of its own | Worst figure |
 |---|---|---|---|
-| signoff/tile.toml | 2×2 pixel tile, 26 × 26 µm | extracted step 6 to 12 mV | 7.00 to 10.15 mV |
+| signoff/tile.toml | 2×2 pixel tile, 26 × 26 µm | extracted step 6 to 12 mV | 6.99 to 10.16 mV |
 | signoff/colsource.toml | column source, 26 × 12 µm | compliance ≤ 0.4 V | 0.256 V (ss_hot) |
-| signoff/cds.toml | sampler side, 26 × 32.2 µm | hold node within 0.1 LSB of VCM within 200 ns of a 1 V column step | 164.6 ns (ss_hot) |
+| signoff/cds.toml | sampler side, 26 × 32.2 µm | hold node within 0.1 LSB of VCM within 200 ns of a 1 V column step | 165.9 ns (ss_hot) |
 | signoff/cdac.toml | CDAC side, 21.3 × 237.1 µm | step error at the major transitions ≤ 0.15 LSB | 0.052 LSB (ss_hot) |
 | signoff/comparator.toml | comparator, 26 × 38.3 µm | six correct decisions at ±0.2 mV | 6 of 6 |
 | signoff/readout.toml | readout strip, 26 × 589.0 µm | hold_p against hold_n ≤ 1 %, hold's wiring to its LSB side beside the bridge ≤ 0.1 fF a side | 0.055 % (ff_hot), 0.036 fF |
 
-The planted faults are each caught in the same run: the tile's layout slip and the CDAC's unit slip by LVS in their blocks' configurations, the column's join left out at the strip's first edge and the comparator's port-order slip by the strip's LVS, the comparator's port-order slip also by comparator_sign in its own configuration, the bridge slip by cdac_major_step and the SAR sequence slip by the logic bench. The step equation of the datasheet reads 21 % high against the pixel bench, and its corrected form, which adds C_P's fall over X's swing and the anode's charge through M5's channel, lies within 2.5 % at every corner. Each block's short bench also ran once at eight crossed corners through `make crossed`, outside CI, on the earlier design with the schematic readout, and the datasheet holds that table; it was not run on the strip. Every row that is not met, and every part that is not built yet, would stand with its reason in `signoff/pending`, which CI prints. The list is empty.
+The planted faults are each caught in the same run: the tile's layout slip and the CDAC's unit slip by LVS in their blocks' configurations, the column's join left out at the strip's first edge and the comparator's port-order slip by the strip's LVS, the comparator's port-order slip also by comparator_sign in its own configuration, the bridge slip by cdac_major_step and the SAR sequence slip by the logic bench. The step equation of the datasheet reads 21 % high against the pixel bench, and its corrected form, which adds C_P's fall over X's swing and the anode's charge through M5's channel, lies within 2.5 % at every corner. Each block's short bench also ran once at eight crossed corners through `make crossed`, outside CI, on the extracted strip with the repaired row rail and VG, and met every row there; the datasheet holds that table. `make fullwell` reads full scale at 77.8 events at tt and, by the line through its codes, at 94.9 events at ss_cold. Every row that is not met, and every part that is not built yet, would stand with its reason in `signoff/pending`, which CI prints. The list is empty.
 
 ## Use
 
@@ -88,7 +90,7 @@ Pass the tests (the measurement code, the generated netlists, the SAR testbench 
 make test
 ```
 
-`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, all seven side by side, and prints `signoff/pending`. The CI run of 9bf2e83 on a clean clone with an empty HOME took 26 minutes 27 seconds of wall time on 8 cores and 191 core-minutes of CPU (user plus sys of the whole `.ci/run` under bash's `time`), and ended with SIGNOFF PASS for all seven configurations. The CPU time is above the 140 core-minutes that would leave room for the binary benches on a 2-core machine, and it varies from run to run on this machine: the run of 667d48a, with the same figures and the bridge slip aimed at the DNL samples, took 28 minutes 11 seconds and 179 core-minutes. Its largest parts, in wall time on one core beside the others, are the count bench on the extracted strip (about 20 minutes a corner), the model bench (about 9 a corner) and the step bench's 34 runs (31 in all).
+`.ci/run` installs what it uses, calls `make build` and `make test`, runs `signoff run` whole on every configuration in `signoff/`, the column's beside the six blocks' taken one after another, and prints `signoff/pending`. The CI run of 7348d33 on a clean clone with an empty HOME took 18 minutes 6 seconds of wall time on 8 cores and 131 core-minutes of CPU (user plus sys of the whole `.ci/run` under bash's `time`), and ended with SIGNOFF PASS for all seven configurations. The CPU time varies by about a tenth from run to run on this machine. In single runs outside CI the largest parts were the count bench (about 12 core-minutes a corner), the model bench (about 6 a corner), the step bench's 34 runs (about 12 in all) and the comparator's block deck with its fault (about 12). The run before these cuts, of 9bf2e83, took 191 core-minutes.
 
 `make model`, `make logic` and `make flow` run the column model bench at the typical corner, the SAR logic bench and the OpenROAD flow of the SAR control. `make plots` draws the datasheet's curves from the last `signoff run` into `doc/`, with matplotlib installed into `build/venv` from PyPI.
 
