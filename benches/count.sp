@@ -16,13 +16,12 @@ count bench
 * Events, 1 us apart at the same instants in every tile
 * ------------------------------------------------------------------------------
 
-* Row k counts 10 k events. Its trigger passes the train until half a
-* microsecond after its last pulse.
-BTRIG0 trigger0 0 V = 0
-BTRIG1 trigger1 0 V = v(train)*(time < {tfirst+9.5u} ? 1 : 0)
-BTRIG2 trigger2 0 V = v(train)*(time < {tfirst+19.5u} ? 1 : 0)
-BTRIG3 trigger3 0 V = v(train)*(time < {tfirst+29.5u} ? 1 : 0)
-BTRIG4 trigger4 0 V = v(train)*(time < {tfirst+39.5u} ? 1 : 0)
+* Row k counts 10 k events.
+XEVENTS0 trigger0 0 filcount_events first={tfirst} count=0
+XEVENTS1 trigger1 0 filcount_events first={tfirst} count=10
+XEVENTS2 trigger2 0 filcount_events first={tfirst} count=20
+XEVENTS3 trigger3 0 filcount_events first={tfirst} count=30
+XEVENTS4 trigger4 0 filcount_events first={tfirst} count=40
 
 .control
 * only the nodes that the measures read

@@ -76,10 +76,7 @@ XSA0 anode_a0 trigger 0 filcount_spad
 XSA1 anode_a1 0 0 filcount_spad
 XSB0 anode_b0 0 0 filcount_spad
 XSB1 anode_b1 0 0 filcount_spad
-* The train repeats one PWL pulse, whose corners hold at long steps, and the
-* trigger passes it until half a microsecond after the last event.
-VTRAIN train 0 PWL(0 0 0.5u 0 0.5001u 1 0.5006u 1 0.5007u 0 1u 0) r=0 td={tfirst-0.5u}
-BTRIGGER trigger 0 V = v(train)*(time < {tfirst+nevents*1u-0.5u} ? 1 : 0)
+XEVENTS trigger 0 filcount_events first={tfirst} count={nevents}
 
 * ------------------------------------------------------------------------------
 * Inner pixel nodes

@@ -112,12 +112,6 @@ XSPAD2 anode2 trigger2 0 filcount_spad
 XSPAD3 anode3 trigger3 0 filcount_spad
 XSPAD4 anode4 trigger4 0 filcount_spad
 
-* Trigger train from the first event on
-* Each row's trigger takes the first pulses of this train. A repeated PWL
-* gives every pulse its own corners, which a PULSE train lost at steps past
-* 5 ns, so the exposure can step long between events.
-VTRAIN train 0 PWL(0 0 0.5u 0 0.5001u 1 0.5006u 1 0.5007u 0 1u 0) r=0 td={tfirst-0.5u}
-
 * ------------------------------------------------------------------------------
 * Row drivers, 1 kOhm and 1 ns edges
 * ------------------------------------------------------------------------------

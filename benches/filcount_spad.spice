@@ -24,3 +24,13 @@ BST vss state I = 1m*((1-v(state,vss))*0.5*(1+tanh((v(trigger,vss)-0.5)/0.02))
 BAV vss anode I = v(state,vss)*({veb}-v(anode,vss))/{rs}
 
 .ends filcount_spad
+
+* Events of one SPAD, count pulses 1 us apart from first
+* Each pulse is a corner of one repeated PWL, because a PULSE train lost
+* pulses at steps past 5 ns. The window passes the train until half a
+* microsecond after the last pulse.
+.subckt filcount_events trigger vss
+.param first=1u count=0
+VTRAIN train vss PWL(0 0 0.5u 0 0.5001u 1 0.5006u 1 0.5007u 0 1u 0) r=0 td={first-0.5u}
+BWINDOW trigger vss V = v(train,vss)*(time < {first+count*1u-0.5u} ? 1 : 0)
+.ends filcount_events

@@ -15,13 +15,12 @@ fullwell bench
 * Events, 1 us apart at the same instants in every tile
 * ------------------------------------------------------------------------------
 
-* Row k counts 40 + 10 k events. Its trigger passes the train until half a
-* microsecond after its last pulse.
-BTRIG0 trigger0 0 V = v(train)*(time < {tfirst+39.5u} ? 1 : 0)
-BTRIG1 trigger1 0 V = v(train)*(time < {tfirst+49.5u} ? 1 : 0)
-BTRIG2 trigger2 0 V = v(train)*(time < {tfirst+59.5u} ? 1 : 0)
-BTRIG3 trigger3 0 V = v(train)*(time < {tfirst+69.5u} ? 1 : 0)
-BTRIG4 trigger4 0 V = v(train)*(time < {tfirst+79.5u} ? 1 : 0)
+* Row k counts 40 + 10 k events.
+XEVENTS0 trigger0 0 filcount_events first={tfirst} count=40
+XEVENTS1 trigger1 0 filcount_events first={tfirst} count=50
+XEVENTS2 trigger2 0 filcount_events first={tfirst} count=60
+XEVENTS3 trigger3 0 filcount_events first={tfirst} count=70
+XEVENTS4 trigger4 0 filcount_events first={tfirst} count=80
 
 .control
 * only the nodes that the measures read

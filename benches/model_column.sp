@@ -96,10 +96,7 @@ XLOGIC clk start reset_n outp
 
 XSPAD0 anode0 trigger0 0 filcount_spad
 XSPAD1 anode1 trigger1 0 filcount_spad
-* The train repeats one PWL pulse, whose corners hold at long steps, and the
-* trigger passes it until half a microsecond after the last event.
-VTRAIN train 0 PWL(0 0 0.5u 0 0.5001u 1 0.5006u 1 0.5007u 0 1u 0) r=0 td={tfirst-0.5u}
-BTRIG0 trigger0 0 V = v(train)*(time < {tfirst+nevents*1u-0.5u} ? 1 : 0)
+XEVENTS0 trigger0 0 filcount_events first={tfirst} count={nevents}
 VTRIG1 trigger1 0 0
 
 * ------------------------------------------------------------------------------

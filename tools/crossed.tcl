@@ -104,10 +104,6 @@ proc table_lines {crossing bench} {
             lappend lines [list $crossing $bench $row $figure $word]
             incr index
         }
-        if {$bench eq "count" && [regexp {hv_vgs_max_v=([-0-9.e+]+)} $line -> volts]} {
-            lappend lines [list $crossing $bench hv_vgs_max_v "$volts V (rated 3.3 V)" \
-                [expr {$volts > 3.3 ? "above rating, no row" : "within rating, no row"}]]
-        }
     }
     if {[llength $lines] == 0} {
         set last [lindex [lsearch -all -inline -not [split [string trim $text] "\n"] {}] end]
