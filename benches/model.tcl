@@ -133,7 +133,7 @@ proc expand {path} {
             lappend lines [expand [file join $root $relative]]
             continue
         }
-        set line [string map [list {$ROOT} $root] $line]
+        set line [string map [list {$ROOT/build/rtl/filcount_sar_cosim.vvp} ./cosim.vvp {$ROOT} $root] $line]
         if {$tile_extracted} {
             set line [regsub -all {\.x([ab][01])\.([a-z0-9_]+)} $line {.x\1_\2}]
         }
@@ -418,6 +418,10 @@ set cosimulation [file join $root build rtl filcount_sar_cosim.vvp]
 if {![file exists $cosimulation]} {
     fail "no $cosimulation, run make build first"
 }
+# Link the image into the run folder and name it there. ngspice folds the
+# netlist to lower case, so a root path with capitals would not open.
+file delete -force [file join $work cosim.vvp]
+file link -symbolic [file join $work cosim.vvp] $cosimulation
 write_deck model_column [file join $root benches model_column.sp]
 set column [read_figures [simulate model_column] {
     column_code_0 column_code_20 column_step_mv hold_signal_mv}]
