@@ -533,3 +533,14 @@ ff_hot one of the six decisions at ±0.2 mV read wrong, which failed
 comparator_sign and left the crossed fault nothing to catch. The deck went
 back to 0.2 ns steps. The CDAC decks, which read settled levels only, step
 up to 5 ns and read their major steps within 1e-4 LSB of the 0.5 ns decks.
+
+1.46 The model bench lost its logic in a clone under a path with capitals
+------------------------------------------------------------------------
+
+Run from a clone under /tmp/tmp.PMpbpFPhai, the model bench's column deck
+named the cosimulation image by its full path, which ngspice folds to lower
+case, so Icarus could not open it. d_cosim then reported no inputs or
+outputs, the conversions never ran, and the deck ran on for more than a
+quarter of an hour. The decks that signoff writes name the image through a
+link in their run folder, so they did not meet it. The model bench now links
+the image into its own run folder as cosim.vvp and names that.
